@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 120 60 120 {}
+L 4 -60 -20 -60 120 {}
+L 4 60 -20 60 120 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
+L 7 -80 0 -60 0 {}
+T {in} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=out dir=out}
+L 7 -80 20 -60 20 {}
+T {out} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=clk dir=in}
+L 7 -80 40 -60 40 {}
+T {clk} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=clkb dir=in}
+L 7 -80 60 -60 60 {}
+T {clkb} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vdd dir=inout}
+L 7 -80 80 -60 80 {}
+T {vdd} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vss dir=inout}
+L 7 -80 100 -60 100 {}
+T {vss} -55 94 0 0 0.15 0.15 {}
+T {sampler} -30 125 0 0 0.2 0.2 {}
+T {@name} -60 -35 0 0 0.2 0.2 {}
