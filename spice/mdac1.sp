@@ -1,0 +1,55 @@
+* mdac1: flip-around MDAC of gain 4, 200 fF MIM units
+
+.subckt mdac1 inp inn outp outn ps psb pse pseb pa pab hi0 lo0 hi1 lo1 hi2 lo2
++ vrefp vrefn vcmi vcmo vcmfb ibias pre preb vdd vss
+
+* capacitor array: three Cs and one Cf a side, 200 fF units for a gain of 4
+* (top plates of the p side on the OTA's inn)
+xcs0p sump bot0p sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcs1p sump bot1p sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcs2p sump bot2p sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcfp sump botfp sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcs0n sumn bot0n sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcs1n sumn bot1n sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcs2n sumn bot2n sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+xcfn sumn botfn sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
+
+* bottom-plate samplers, one per plate so that each unit tracks the input alone
+xs0p inp bot0p ps psb vdd vss sampler
+xs1p inp bot1p ps psb vdd vss sampler
+xs2p inp bot2p ps psb vdd vss sampler
+xsfp inp botfp ps psb vdd vss sampler
+xs0n inn bot0n ps psb vdd vss sampler
+xs1n inn bot1n ps psb vdd vss sampler
+xs2n inn bot2n ps psb vdd vss sampler
+xsfn inn botfn ps psb vdd vss sampler
+
+* top plates to vcmi, opened first by pse; an nfet alone is enough at 0.55 V and
+* minimum length keeps its charge small
+xmtp sump pse vcmi vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmtn sumn pse vcmi vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference switches, one unit per Cs pair
+xd0 bot0p bot0n lo0 hi0 pa pab vrefp vrefn vdd vss dac_unit
+xd1 bot1p bot1n lo1 hi1 pa pab vrefp vrefn vdd vss dac_unit
+xd2 bot2p bot2n lo2 hi2 pa pab vrefp vrefn vdd vss dac_unit
+
+* Cf flip to the outputs in the amplify phase, an lvt gate because the output sits near 0.9 V
+xmfpn botfp pa outp vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmfpp botfp pab outp vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xmfnn botfn pa outn vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xmfnp botfn pab outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* OTA: idle (outputs shorted) in the sampling phase, amplifies in pa
+xota sumn sump outp outn vcmo vcmfb ibias ps psb pa pab pre preb vdd vss ota
+
+* estimated wire loads: shielded summing-node runs, output runs, and the
+* output-to-summing-node coupling left past the grounded shield
+cwsump sump vss 15f
+cwoutp outp vss 20f
+cxsump outp sump 0.2f
+cwsumn sumn vss 15f
+cwoutn outn vss 20f
+cxsumn outn sumn 0.2f
+
+.ends mdac1
