@@ -1,0 +1,26 @@
+"""Shared start of the whole-ADC post scripts: the run's codes, one a cycle."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import measure  # noqa: E402
+
+
+def run_codes(name="codes.txt"):
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    table = measure.read_table(Path(folder) / name)
+    vdd = float(vdd)
+    period = measure.clock_period(table, vdd)
+    # outputs change just after p1 rises, so each word is read three quarters into its cycle
+    return period, measure.sample_codes(table, period, 0.75 * period, vdd)
+
+
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    raise SystemExit(1)

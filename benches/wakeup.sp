@@ -1,0 +1,46 @@
+nailpipe: wake-up from power-down, then a short power-down pulse mid-burst, whole ADC co-simulated
+
+.param fs_mhz = 5
+.param cycles = 28
+.param vin = {77.5 / 256}
+* first release 30 ns into a cycle; the pulse covers 10 to 190 ns of cycle 14, so no p1 edge sees it
+.param release1 = {2 * tper + 30n}
+.param pulse_on = {14 * tper + 10n}
+.param release2 = {14 * tper + 190n}
+
+.include $ROOT/benches/adc_sources.sp
+.include $ROOT/spice/nailpipe.sp
+.include $ROOT/spice/stage1.sp
+.include $ROOT/spice/stage2.sp
+.include $ROOT/spice/mdac2.sp
+.include $ROOT/spice/flash4.sp
+.include $ROOT/spice/conversion_control_cosim.sp
+
+vpd pd_s 0 pwl(0 {vdd} {release1} {vdd} {release1 + 1n} 0 {pulse_on} 0 {pulse_on + 1n} {vdd}
++ {release2} {vdd} {release2 + 1n} 0)
+rpd pd_s pd 50
+
+vinp_src vinp_s 0 {0.9 + vin / 2}
+vinn_src vinn_s 0 {0.9 - vin / 2}
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 valid nailpipe
+.include $ROOT/benches/output_load.sp
+
+* CMFB capacitor nodes start at the far rail, so the power-down preset must restore them
+.ic v(xdut.xstage1.xmdac.xota.ctl)=0 v(xdut.xstage1.xmdac.xota.sc1)=0 v(xdut.xstage1.xmdac.xota.sc2)=0
+.ic v(xdut.xstage2.xmdac.xota.ctl)=0 v(xdut.xstage2.xmdac.xota.sc1)=0 v(xdut.xstage2.xmdac.xota.sc2)=0
+
+.save v(p1) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)
+.tran 5n {cycles * tper}
+
+.control
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(p1) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)
+.endc
+.end

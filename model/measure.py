@@ -1,0 +1,151 @@
+"""Measurements on nailpipe's output codes: sampling, SNDR, DC linearity and wake-up time."""
+
+import numpy as np
+
+LSB_V = 1.0 / 256
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not header or not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise MeasureError(f"{path} has a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows that do not match its header")
+    names = [name.lower() for name in header]
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def _column(table, name):
+    for key in (name, f"v({name})"):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"no column {name}")
+
+
+def sample_codes(table, period, offset, vdd, first=0):
+    """Read dout7..dout0 and valid once a cycle, at first*period + offset and every period after.
+
+    Returns (sample times, codes, valid flags, times at which each word last changed).
+    """
+    time = table["time"]
+    bits = [_column(table, f"dout{bit}") for bit in range(8)]
+    valid = _column(table, "valid")
+    threshold = vdd / 2
+    times = np.arange(first * period + offset, time[-1], period)
+    if len(times) == 0:
+        raise MeasureError("the run is shorter than one sample")
+    index = np.searchsorted(time, times)
+    codes = np.zeros(len(times), dtype=int)
+    for weight, bit in enumerate(bits):
+        codes += (bit[index] > threshold).astype(int) << weight
+    flags = valid[index] > threshold
+
+    levels = np.array([b > threshold for b in bits + [valid]])
+    changed = np.any(levels[:, 1:] != levels[:, :-1], axis=0)
+    change_times = time[1:][changed]
+    settled_at = np.empty(len(times))
+    for n, t in enumerate(times):
+        start = times[n - 1] if n else time[0]
+        inside = change_times[(change_times > start) & (change_times <= t)]
+        settled_at[n] = inside[-1] if len(inside) else start
+    return times, codes, flags, settled_at
+
+
+def sndr_db(codes, signal_bin):
+    """SNDR of a coherent record: the signal bin against every other bin but DC."""
+    codes = np.asarray(codes, dtype=float)
+    count = len(codes)
+    if count < 8 or not 0 < signal_bin < count // 2:
+        raise MeasureError("record too short or signal bin outside the first Nyquist zone")
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    signal = spectrum[signal_bin]
+    rest = spectrum[1:].sum() - signal
+    if signal <= 0:
+        raise MeasureError("no signal in the record")
+    if rest <= 0:
+        return float("inf")
+    return float(10 * np.log10(signal / rest))
+
+
+def dc_levels_lsb(count=16):
+    """DC test levels in LSB from mid-scale, each 0.25 LSB above a code transition."""
+    return -123.75 + 16.5 * np.arange(count)
+
+
+def ideal_code(level_lsb):
+    return np.floor(np.asarray(level_lsb) + 128).astype(int)
+
+
+def dc_max_error_lsb(levels_lsb, codes):
+    """Worst distance of a code from the straight line through the end levels' codes."""
+    levels = np.asarray(levels_lsb, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if len(levels) != len(codes) or len(codes) < 3:
+        raise MeasureError("levels and codes differ in number or are too few")
+    if levels[-1] == levels[0]:
+        raise MeasureError("end levels coincide")
+    slope = (codes[-1] - codes[0]) / (levels[-1] - levels[0])
+    line = codes[0] + slope * (levels - levels[0])
+    return float(np.max(np.abs(codes - line)))
+
+
+def dc_end_error_lsb(levels_lsb, codes):
+    """Worse distance of the two end codes from their ideal codes (offset and gain)."""
+    ideal = ideal_code([levels_lsb[0], levels_lsb[-1]])
+    return float(max(abs(codes[0] - ideal[0]), abs(codes[-1] - ideal[1])))
+
+
+def wakeup_time(release, settled_at, codes, flags, settled_code, tolerance=1):
+    """Time from release to the first code flagged valid after which every code stays within tolerance.
+
+    Codes are those sampled after the release, in order; settled_at gives when each word appeared.
+    Returns None where no such code exists.
+    """
+    codes = np.asarray(codes)
+    flags = np.asarray(flags, dtype=bool)
+    good = np.abs(codes - settled_code) <= tolerance
+    after = np.asarray(settled_at) >= release
+    candidates = np.nonzero(after & flags)[0]
+    for n in candidates:
+        later = np.arange(n, len(codes))
+        if np.all(good[later]) and np.all(flags[later]):
+            return float(settled_at[n] - release)
+    return None
+
+
+def bad_valid_codes(codes, flags, expected, tolerance=1):
+    """Number of codes flagged valid that lie more than tolerance from the expected code."""
+    codes = np.asarray(codes)
+    flags = np.asarray(flags, dtype=bool)
+    return int(np.sum(flags & (np.abs(codes - expected) > tolerance)))
+
+
+def clock_period(table, vdd, name="p1"):
+    """Period of a clock column from its rising crossings of vdd/2."""
+    time = table["time"]
+    high = _column(table, name) > vdd / 2
+    rising = time[1:][high[1:] & ~high[:-1]]
+    if len(rising) < 3:
+        raise MeasureError(f"{name} has fewer than three rising edges")
+    return float(np.median(np.diff(rising)))
+
+
+def crossings(table, vdd, name):
+    """Times of the rising and of the falling crossings of vdd/2."""
+    time = table["time"]
+    high = _column(table, name) > vdd / 2
+    return time[1:][high[1:] & ~high[:-1]], time[1:][~high[1:] & high[:-1]]

@@ -1,0 +1,193 @@
+import numpy as np
+import pytest
+
+from model import measure
+
+
+def quantise(volts):
+    return np.clip(np.floor(volts / measure.LSB_V + 128), 0, 255).astype(int)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def waveform(codes, valid, period=200e-9, step=5e-9, delay=20e-9, vdd=1.8):
+    """Outputs that change delay after each cycle start, as ngspice would write them."""
+    time = np.arange(0, len(codes) * period, step)
+    cycle = np.minimum(((time - delay) // period).astype(int), len(codes) - 1)
+    columns = {"time": time}
+    for bit in range(8):
+        level = np.where(cycle >= 0, (np.asarray(codes)[cycle] >> bit) & 1, 0)
+        columns[f"v(dout{bit})"] = vdd * level
+    columns["v(valid)"] = vdd * np.where(cycle >= 0, np.asarray(valid)[cycle], 0)
+    return columns
+
+
+# SNDR
+
+def test_sndr_two_tones_known_ratio():
+    n = np.arange(64)
+    signal = np.sin(2 * np.pi * 29 * n / 64)
+    spur = 0.01 * np.sin(2 * np.pi * 5 * n / 64)
+    assert measure.sndr_db(signal + spur, 29) == pytest.approx(40.0, abs=1e-6)
+    assert measure.sndr_db(signal + 2 * spur, 29) == pytest.approx(33.98, abs=0.01)
+
+
+def test_sndr_ideal_8bit_near_theory():
+    n = np.arange(4096)
+    volts = 0.5 * 10 ** (-1 / 20) * np.sin(2 * np.pi * 1853 * n / 4096)
+    assert measure.sndr_db(quantise(volts), 1853) == pytest.approx(48.9, abs=0.5)
+
+
+def test_sndr_wrong_bin_reads_low():
+    n = np.arange(64)
+    codes = quantise(0.45 * np.sin(2 * np.pi * 29 * n / 64))
+    assert measure.sndr_db(codes, 27) < 0
+
+
+def test_sndr_rejects_short_or_empty():
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db([1, 2, 3], 1)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(np.full(64, 128), 29)
+
+
+# DC levels
+
+def test_ideal_converter_reads_under_half_lsb():
+    levels = measure.dc_levels_lsb()
+    codes = quantise(levels * measure.LSB_V)
+    assert list(codes[[0, -1]]) == [4, 251]
+    assert measure.dc_max_error_lsb(levels, codes) == pytest.approx(0.4667, abs=1e-3)
+    assert measure.dc_end_error_lsb(levels, codes) == 0
+
+
+def test_missing_code_step_is_seen_in_both_directions():
+    levels = measure.dc_levels_lsb()
+    codes = quantise(levels * measure.LSB_V)
+    up = codes.copy()
+    up[7] += 2
+    down = codes.copy()
+    down[8] -= 2
+    assert measure.dc_max_error_lsb(levels, up) > 1.5
+    assert measure.dc_max_error_lsb(levels, down) > 1.5
+
+
+def test_stuck_converter_fails_end_codes():
+    levels = measure.dc_levels_lsb()
+    stuck = np.full(16, 128)
+    assert measure.dc_max_error_lsb(levels, stuck) == 0
+    assert measure.dc_end_error_lsb(levels, stuck) == 124
+
+
+def test_half_gain_fails_end_codes():
+    levels = measure.dc_levels_lsb()
+    codes = quantise(levels * measure.LSB_V / 2)
+    assert measure.dc_end_error_lsb(levels, codes) > 60
+
+
+def test_dc_rejects_mismatched_input():
+    with pytest.raises(measure.MeasureError):
+        measure.dc_max_error_lsb(measure.dc_levels_lsb(), [1, 2])
+
+
+# sampling the outputs
+
+def test_sample_codes_reads_each_cycle(tmp_path):
+    codes = [0, 255, 170, 85, 1, 128]
+    valid = [0, 0, 1, 1, 1, 1]
+    path = tmp_path / "codes.txt"
+    write_table(path, waveform(codes, valid))
+    table = measure.read_table(path)
+    times, read, flags, changed = measure.sample_codes(table, 200e-9, 150e-9, 1.8)
+    assert list(read) == codes
+    assert list(flags) == [bool(v) for v in valid]
+    assert changed[2] == pytest.approx(420e-9, abs=6e-9)
+
+
+def test_sample_codes_bit_order(tmp_path):
+    path = tmp_path / "codes.txt"
+    write_table(path, waveform([1, 128], [1, 1]))
+    _, read, _, _ = measure.sample_codes(measure.read_table(path), 200e-9, 150e-9, 1.8)
+    assert list(read) == [1, 128]
+
+
+def test_read_table_missing_or_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(dout0)\n0 1.8\n1e-9 nan?\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+    path.write_text("time v(dout0)\n0 1.8 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_sample_codes_missing_column(tmp_path):
+    columns = waveform([3, 4], [1, 1])
+    del columns["v(valid)"]
+    path = tmp_path / "codes.txt"
+    write_table(path, columns)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_codes(measure.read_table(path), 200e-9, 150e-9, 1.8)
+
+
+# wake-up
+
+def test_wakeup_first_good_valid_code():
+    settled_at = np.arange(10) * 200e-9 + 20e-9
+    codes = np.array([0, 0, 0, 90, 100, 101, 100, 100, 100, 100])
+    flags = np.array([0, 0, 0, 0, 1, 1, 1, 1, 1, 1], dtype=bool)
+    assert measure.wakeup_time(100e-9, settled_at, codes, flags, 100) == pytest.approx(720e-9)
+
+
+def test_wakeup_late_excursion_moves_time():
+    settled_at = np.arange(10) * 200e-9
+    codes = np.array([0, 100, 100, 100, 97, 100, 100, 100, 100, 100])
+    flags = np.ones(10, dtype=bool)
+    assert measure.wakeup_time(0, settled_at, codes, flags, 100) == pytest.approx(1000e-9)
+    early = codes.copy()
+    early[4] = 100
+    early[2] = 97
+    assert measure.wakeup_time(0, settled_at, early, flags, 100) == pytest.approx(600e-9)
+
+
+def test_wakeup_never_valid_is_none():
+    settled_at = np.arange(5) * 200e-9
+    assert measure.wakeup_time(0, settled_at, np.full(5, 100), np.zeros(5, dtype=bool), 100) is None
+
+
+def test_bad_valid_codes_counts_only_flagged():
+    codes = np.array([3, 100, 50, 100])
+    flags = np.array([0, 1, 1, 1], dtype=bool)
+    assert measure.bad_valid_codes(codes, flags, 100) == 1
+
+
+def test_clock_period_from_edges():
+    time = np.arange(0, 2e-6, 1e-9)
+    table = {"time": time, "v(p1)": 1.8 * ((time % 100e-9) < 45e-9)}
+    assert measure.clock_period(table, 1.8) == pytest.approx(100e-9, abs=1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.clock_period({"time": time, "v(p1)": np.zeros_like(time)}, 1.8)
+
+
+def test_crossings_order():
+    time = np.arange(0, 10e-9, 1e-9)
+    pd = np.array([1.8, 1.8, 0, 0, 0, 1.8, 1.8, 0, 0, 0])
+    rises, falls = measure.crossings({"time": time, "v(pd)": pd}, 1.8, "pd")
+    assert rises == pytest.approx([5e-9])
+    assert falls == pytest.approx([2e-9, 7e-9])
+
+
+def test_bad_valid_codes_against_per_sample_reference():
+    codes = np.array([100, 100, 50, 50])
+    flags = np.ones(4, dtype=bool)
+    assert measure.bad_valid_codes(codes, flags, np.array([100, 100, 50, 50])) == 0
+    assert measure.bad_valid_codes(codes, flags, np.array([50, 50, 100, 100])) == 4
