@@ -1,0 +1,76 @@
+# nailpipe build and test
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAVES := sampler ota comparator ladder bias dac_unit clock_gate
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists sim test clean
+
+all: netlists cosim synth
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 on some failures, so the netlist itself is checked
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# whole ADC at typical, printing its codes and SNDR
+sim: all
+	signoff sim signoff/nailpipe.toml sine --corner tt
+
+# signoff on each configuration, then the logic testbenches and the unit tests
+test: all
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	$(MAKE) logic-test logic-gate-test
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
+
+# conversion control: Icarus testbench, d_cosim build, synthesis onto sky130_fd_sc_hd
+
+CONTROL_RTL := rtl/conversion_control.sv
+CONTROL_SIM := rtl/dlclkp_model.sv
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_LIB := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+.PHONY: cosim synth logic-test logic-gate-test
+
+cosim: build/cosim/conversion_control.vvp
+
+build/cosim/conversion_control.vvp: rtl/conversion_control_cosim.sv $(CONTROL_RTL) $(CONTROL_SIM)
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s conversion_control_cosim -o $@ $^
+
+build/logic/conversion_control_tb.vvp: rtl/conversion_control_tb.sv $(CONTROL_RTL) $(CONTROL_SIM)
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -s conversion_control_tb -o $@ $^
+
+logic-test: build/logic/conversion_control_tb.vvp
+	vvp -n $<
+
+synth: build/synth/conversion_control.spice
+
+# the cell list goes to cells.txt, for the [[cell]] entries of the transistor-level benches
+build/synth/conversion_control.spice: flow/synth.tcl flow/netlist_spice.py $(CONTROL_RTL) spice/conversion_control_cosim.sp
+	@mkdir -p build/synth
+	PDK_ROOT=$(PDK_ROOT) yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/netlist_spice.py build/synth/conversion_control.json $(HD)/spice/sky130_fd_sc_hd.spice \
+		$(HD_LIB) conversion_control $@ > build/synth/cells.txt
+	@ports() { sed -n '/^\.subckt/,/^[^+.]/p' $$1 | sed '$$d' | tr -d '+\n' | tr -s ' '; }; \
+	[ "$$(ports $@)" = "$$(ports spice/conversion_control_cosim.sp)" ] || \
+		{ echo "$@: ports differ from spice/conversion_control_cosim.sp"; rm -f $@; exit 1; }
+
+# the same testbench on the synthesised netlist, with the kit's functional models
+build/logic/conversion_control_gate_tb.vvp: rtl/conversion_control_tb.sv build/synth/conversion_control.spice
+	@mkdir -p build/logic
+	iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY=#0.1 -s conversion_control_tb -o $@ \
+		rtl/conversion_control_tb.sv build/synth/conversion_control.v \
+		$(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v
+
+logic-gate-test: build/logic/conversion_control_gate_tb.vvp
+	vvp -n $<

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases
+through it. A second reading of the plan later added the last three cases. Each row gives the failing case,
+its severity, the fix taken and the run that covers it. A case whose run does not exist yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Codes of one sample read from three different samples: t1, t2 and t3 are valid in windows that do not
+       all overlap, so a near-Nyquist pair (+0.2 V then -0.2 V) read at 400 ns gives 83 instead of 179.
+     - Serious
+     - t1 captured on p1 rising, t2 on p1 falling, t3 on the next p1 rising.
+     - sine bench (codes change every sample); the logic's Icarus testbench.
+   * - 2
+     - Mid-rail switches off at the slow corners (1.71 V, vin 0.9 V, both halves of a standard gate below
+       threshold).
+     - Serious
+     - lvt transmission gates for every mid-rail switch.
+     - sampler bench (row sampler_ron) at every corner.
+   * - 3
+     - Standard pfet stacks do not fit 1.71 V at slow_cold (OTA tail left with 10 to 40 mV, bias PMOS diode
+       over NMOS diode needs about 2.0 V).
+     - Serious
+     - pfet_01v8_lvt for the OTA pair and the bias mirrors.
+     - ota_loop and bias_startup at slow_cold.
+   * - 4
+     - Comparator reference pair cut off on the low taps (0.68 V) at slow_cold with standard devices.
+     - Serious
+     - nfet_01v8_lvt double input pair; flash offset sigma at most 5 mV.
+     - comparator bench (rows comparator_threshold, comparator_decision) at slow_cold; dc_levels.
+   * - 5
+     - An OTA that just meets 55 degrees at 60 MHz leaves 7.9 mV after 93 ns; an open-loop idle OTA rails
+       and must slew 0.95 V a side.
+     - Serious
+     - Differential loop designed for 65 degrees, error budget split 0.5 static, 0.5 ratio and coupling,
+       1.0 dynamic; outputs shorted in the idle phase; shield in mdac1.
+     - settling bench from the idle-phase state, every corner.
+   * - 6
+     - SC CMFB starts from an unknown state after power-down and needs about 11 refreshes.
+     - Serious
+     - CMFB capacitors held across vcmo and vcmfb in power-down and for the first enabled cycle; phases start
+       once the bias has settled.
+     - wakeup bench, started in power-down with the CMFB nodes set to a rail.
+   * - 7
+     - Power-down current left out the conversion control, whose clocked flops draw 4.6 to 6.6 uA at ff.
+     - Serious
+     - Logic clock gated by a kit clock-gate cell in power-down; counts formed before the delay registers;
+       the synthesised control simulated as kit transistor cells.
+     - pd_current at fast_hot and power at tt, both with the synthesised netlist.
+   * - 8
+     - DC levels on multiples of 8 LSB used only the middle flash comparator.
+     - Serious
+     - Levels at -123.75 + 16.5 k LSB, a quarter LSB from a transition, reaching eight flash comparators.
+     - dc_levels bench.
+   * - 9
+     - CPU time off by a factor of 2 to 6.
+     - Serious
+     - One cycle timed first; one conversion per DC level; faults on short rows; long benches given
+       minutes.
+     - Run times recorded in the README.
+   * - 10
+     - valid ignored where pd is released in the cycle.
+     - Minor
+     - Count after the synchroniser; two release points in the wakeup bench; count set per clock rate.
+     - wakeup bench (releases 30 ns and 190 ns into a cycle).
+   * - 11
+     - A 10 us supply ramp cannot meet 1 us from the ramp's start.
+     - Minor
+     - Measured from vdd crossing 1.71 V, with pd low during the ramp.
+     - bias_startup bench.
+   * - 12
+     - Residues reach Vref in the end segments, not Vref/2.
+     - Minor
+     - Settling step and model use 0.5 V.
+     - settling bench.
+   * - 13
+     - Flash offsets dominate the SNDR budget.
+     - Minor
+     - Flash offset sigma at most 5 mV.
+     - comparator bench; the model is not built yet, so its SNDR row does not cover this yet.
+   * - 14
+     - valid stays high on wrong codes when pd rises mid-burst, and a pd pulse seen by no p1 edge is missed.
+     - Serious
+     - pd asynchronously clears the synchroniser, wake-up count, phase enable and valid; only its release is
+       synchronised.
+     - wakeup bench (a pulse from 10 to 190 ns of a cycle, figure bad_valid_codes, row wakeup_valid_codes);
+       the logic's Icarus testbench (run-sleep-run and short pulse).
+   * - 15
+     - A converter whose output is stuck passes dc_levels (a flat line has no error) and wakeup (it compares
+       with its own settled code).
+     - Serious
+     - dc_levels also reports the end codes' distance from 4 and 251 (row dc_end_codes); wakeup uses a
+       non-zero input and reports its settled code's distance from the ideal one (row wakeup_code).
+     - dc_levels and wakeup benches at every corner.
+   * - 16
+     - SC CMFB applied to the first-stage NMOS loads of a PMOS-input OTA is positive feedback.
+     - Serious
+     - CMFB applied to the second-stage PMOS loads; the first stage sets its own common mode.
+     - ota_loop (pm_cm) at every corner.
