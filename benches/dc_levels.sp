@@ -1,8 +1,8 @@
 nailpipe: sixteen DC levels, one conversion each, whole ADC with the conversion control co-simulated
 
 .param fs_mhz = 5
-.param first = 7
-.param cycles = 25
+.param first = 9
+.param cycles = 28
 .param lsb = {1 / 256}
 
 .include $ROOT/benches/adc_sources.sp

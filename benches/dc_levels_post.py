@@ -4,7 +4,7 @@ import numpy as np
 
 from post import fail, measure, run_codes
 
-FIRST = 7  # the deck's first sample with a level
+FIRST = 9  # the deck's first sample with a level
 LATENCY = 2
 
 try:
