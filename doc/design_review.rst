@@ -19,7 +19,8 @@ its severity, the fix taken and the run that covers it. A case whose run does no
        all overlap, so a near-Nyquist pair (+0.2 V then -0.2 V) read at 400 ns gives 83 instead of 179.
      - Serious
      - t1 captured on p1 rising, t2 on p1 falling, t3 on the next p1 rising.
-     - sine bench (codes change every sample); the logic's Icarus testbench.
+     - The logic's Icarus testbench. The sine bench, whose codes change every sample, does not finish within
+       its time limit yet, so no transistor run covers this case.
    * - 2
      - Mid-rail switches off at the slow corners (1.71 V, vin 0.9 V, both halves of a standard gate below
        threshold).
@@ -66,7 +67,8 @@ its severity, the fix taken and the run that covers it. A case whose run does no
      - Serious
      - One cycle timed first; one conversion per DC level; faults on short rows; long benches given
        minutes.
-     - Run times recorded in the README.
+     - Run times recorded in the README. The finding still holds: a whole-ADC cycle costs about a minute of a
+       loaded core, and the sine bench does not finish within CI's time.
    * - 10
      - valid ignored where pd is released in the cycle.
      - Minor
@@ -93,7 +95,8 @@ its severity, the fix taken and the run that covers it. A case whose run does no
      - pd asynchronously clears the synchroniser, wake-up count, phase enable and valid; only its release is
        synchronised.
      - wakeup bench (a pulse from 10 to 190 ns of a cycle, figure bad_valid_codes, row wakeup_valid_codes);
-       the logic's Icarus testbench (run-sleep-run and short pulse).
+       the logic's Icarus testbench (run-sleep-run and short pulse). The logic clears as it should, but the
+       wakeup bench still finds codes flagged valid that drift after the pulse, so the row is open.
    * - 15
      - A converter whose output is stuck passes dc_levels (a flat line has no error) and wakeup (it compares
        with its own settled code).

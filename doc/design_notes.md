@@ -112,8 +112,17 @@ passes the Icarus testbench, because both edges lie inside t2's valid window (19
 **Run time.** A ten-cycle whole-ADC run on an idle machine took 144 s of transient time and 90 s to expand
 the netlist, about 18 s for each converting cycle. With eight runs sharing the eight cores, the first sine runs
 (76 cycles with a 1 ns largest step) stopped at their 30 and 60 minute limits. The whole-ADC benches now use a
-5 ns largest step, which cut the time points of a ten-cycle run by a third, the sine keeps just the cycles that
-its record needs (74), and dc_levels starts its levels with the first valid sample.
+5 ns largest step, which cut the time points of a ten-cycle run by a third, and the sine keeps just the cycles that
+its record needs (74). Even so, the sine at tt took 97 minutes in a full signoff run with the cores shared (48.4 dB),
+so in CI it stops at 40 minutes and its row stays open. The comparators hold 27 x 41 of the roughly 2,000
+devices, so a cheaper comparator or fewer time points in its regeneration is where a cycle can get cheaper.
+
+**The first code after wake-up is off at fast_hot.** With its first level on the first sample flagged valid,
+dc_levels read 4.4 LSB at fast_hot: the first code was 8 against an ideal 4, and every other code lay within
+1 LSB. The bench measures linearity in steady conversion, so its first level is back two samples later, and
+the wakeup bench is the one that judges the first codes. The output common mode that the SC CMFB settles to at
+fast_hot lies about 60 mV from the preset level, and each refresh halves the difference, which fits a first code
+that is off and codes that settle over a few cycles.
 
 **Codes drift after a short power-down pulse.** In the wakeup bench at tt the first wake-up gives the settled
 code 205 at once, but after a 180 ns pd pulse the first codes flagged valid are 200, 202, 203 and 204 before
