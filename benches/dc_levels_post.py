@@ -8,7 +8,7 @@ FIRST = 9  # the deck's first sample with a level
 LATENCY = 2
 
 try:
-    period, (times, codes, flags, _) = run_codes()
+    _, _, period, (times, codes, flags, _) = run_codes()
     levels = measure.dc_levels_lsb()
     index = FIRST + LATENCY + np.arange(len(levels))
     if index[-1] >= len(codes):

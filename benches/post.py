@@ -10,6 +10,7 @@ from model import measure  # noqa: E402
 
 
 def run_codes(name="codes.txt"):
+    """(table, vdd, period, sampled codes) of the run's wrdata file."""
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
@@ -18,7 +19,7 @@ def run_codes(name="codes.txt"):
     vdd = float(vdd)
     period = measure.clock_period(table, vdd)
     # outputs change just after p1 rises, so each word is read three quarters into its cycle
-    return period, measure.sample_codes(table, period, 0.75 * period, vdd)
+    return table, vdd, period, measure.sample_codes(table, period, 0.75 * period, vdd)
 
 
 def fail(message):

@@ -8,7 +8,7 @@ RECORD = 64
 SIGNAL_BIN = 29
 
 try:
-    period, (times, codes, flags, _) = run_codes()
+    _, _, period, (times, codes, flags, _) = run_codes()
     invalid = np.nonzero(~flags)[0]
     tail = codes[invalid[-1] + 1:] if len(invalid) else codes
     if len(tail) < RECORD:

@@ -1,8 +1,5 @@
 """Wake-up time after each power-down release, and codes wrongly flagged valid."""
 
-import os
-from pathlib import Path
-
 import numpy as np
 
 from post import fail, measure, run_codes
@@ -11,9 +8,8 @@ VIN_LSB = 77.5  # the deck's input, in LSB from mid-scale
 TOLERANCE = 1
 
 try:
-    period, (times, codes, flags, settled_at) = run_codes()
-    table = measure.read_table(Path(os.environ["SIGNOFF_DIR"]) / "codes.txt")
-    rises, falls = measure.crossings(table, float(os.environ["SIGNOFF_VDD"]), "pd")
+    table, vdd, period, (times, codes, flags, settled_at) = run_codes()
+    rises, falls = measure.crossings(table, vdd, "pd")
     if len(falls) != 2 or len(rises) != 1 or not falls[0] < rises[0] < falls[1]:
         fail(f"pd should fall, rise and fall again: falls {falls}, rises {rises}")
     expected = int(measure.ideal_code(VIN_LSB))
