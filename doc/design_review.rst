@@ -19,8 +19,8 @@ its severity, the fix taken and the run that covers it. A case whose run does no
        all overlap, so a near-Nyquist pair (+0.2 V then -0.2 V) read at 400 ns gives 83 instead of 179.
      - Serious
      - t1 captured on p1 rising, t2 on p1 falling, t3 on the next p1 rising.
-     - The logic's Icarus testbench. The sine bench, whose codes change every sample, does not finish within
-       its time limit yet, so no transistor run covers this case.
+     - The logic's Icarus testbench, and the sine bench at tt (row conversion_tt), whose codes change every
+       sample.
    * - 2
      - Mid-rail switches off at the slow corners (1.71 V, vin 0.9 V, both halves of a standard gate below
        threshold).
@@ -67,8 +67,9 @@ its severity, the fix taken and the run that covers it. A case whose run does no
      - Serious
      - One cycle timed first; one conversion per DC level; faults on short rows; long benches given
        minutes.
-     - Run times recorded in the README. The finding still holds: a whole-ADC cycle costs about a minute of a
-       loaded core, and the sine bench does not finish within CI's time.
+     - Run times recorded in the README. With the KLU solver a whole-ADC cycle costs about 25 s of a loaded
+       core, the sine at tt takes about 31 minutes and a full signoff run about 46, still over the 30 minutes
+       that CI aims at.
    * - 10
      - valid ignored where pd is released in the cycle.
      - Minor

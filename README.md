@@ -37,41 +37,41 @@ word.
 Every figure below comes from the schematic, simulated as transistors in ngspice at the specification's corners
 (tt 27 C 1.8 V; slow_hot ss 125 C 1.71 V; slow_cold ss -40 C 1.71 V; fast_hot ff 125 C 1.89 V). Nothing is
 extracted yet, because mdac1 is not drawn, so the rows that the specification judges after extraction are judged
-on the schematic so far. Two runs made them, both on 2026-12-20 in the work tree:
+on the schematic so far. One run made them all: `signoff run signoff/nailpipe.toml` in a copy of the work tree
+on 2026-12-21, every bench at every corner and mismatch sample, with the KLU solver.
 
-- run A: `signoff run signoff/nailpipe.toml`, every bench at every corner;
-- run B: `signoff sim signoff/nailpipe.toml dc_levels` at every corner and mismatch sample, after its first
-  level moved to the third valid sample (run A's dc_levels figures are from the earlier bench and are not
-  quoted).
+| Row | Limit | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | 48.36 | | | |
+| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | 44.96 | | | |
+| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | 0.467 | 0.467 | 0.600 | 0.933 |
+| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | 0.67, 0.93, 1.40, 1.27, 0.60 | | | |
+| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | 0 | 0 | 1 | 0 |
+| settling, stage-1 residue error | at most 2 mV | 1.38 | 1.69 | 1.24 | 2.60 |
+| pm_dm, OTA differential loop | at least 55 deg | 71.1 | 73.0 | 72.7 | 71.0 |
+| pm_cm, OTA common-mode loop | at least 55 deg | 67.0 | 69.6 | 68.9 | 65.8 |
+| wakeup, release to first good valid code | at most 2 us | 2.01 | 2.01 | 2.01 | 1.81 |
+| wakeup_code, settled code against the ideal one | at most 6 LSB | 1 | 1 | 1 | 1 |
+| wakeup_valid_codes, valid codes over 1 LSB off | 0 | 2 | 2 | 2 | 1 |
+| bias_startup, to within 2% of the final current | at most 1 us | 0.059 | 0.064 | 0.063 | 0.374 |
+| pd_current, supply and reference current in power-down | at most 10 uA | | | | 49.8 |
+| power at 5 MS/s, control as kit cells | at most 7 mW | 1.28 | | | |
+| sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | 86.5 | 118.5 | 157.1 | 69.9 |
+| comparator_threshold, k = +7 and -7 | at most 5 mV | 0.33 | 1.09 | 0.41 | 0.60 |
+| comparator_decision, 1 mV input | at most 3 ns | 1.23 | 1.76 | 1.70 | 1.03 |
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_hot | Run |
-|---|---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | 48.4 | | | | A |
-| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | 0.467 | 0.467 | 0.600 | 0.933 | B |
-| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | 0.67, 0.93, 1.40, 1.27, 0.60 | | | | B |
-| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | 0 | 0 | 1 | 0 | B |
-| settling, stage-1 residue error | at most 2 mV | 1.36 | 1.69 | 1.24 | 2.60 | A |
-| pm_dm, OTA differential loop | at least 55 deg | 71.1 | 73.0 | 72.7 | 71.0 | A |
-| pm_cm, OTA common-mode loop | at least 55 deg | 67.0 | 69.6 | 68.9 | 65.8 | A |
-| wakeup, release to first good valid code | at most 2 us | 2.01 | 2.01 | 2.01 | 1.81 | A |
-| wakeup_code, settled code against the ideal one | at most 6 LSB | 1 | 1 | 1 | 1 | A |
-| wakeup_valid_codes, valid codes over 1 LSB off | 0 | 2 | 2 | 2 | 1 | A |
-| bias_startup, to within 2% of the final current | at most 1 us | 0.059 | 0.064 | 0.063 | 0.374 | A |
-| pd_current, supply and reference current in power-down | at most 10 uA | | | | 46.5 | A |
-| power at 5 MS/s, control as kit cells | at most 7 mW | 1.28 | | | | A |
-| sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | 86.5 | 118.5 | 157.1 | 69.9 | A |
-| comparator_threshold, k = +7 and -7 | at most 5 mV | 0.33 | 1.09 | 0.41 | 0.60 | A |
-| comparator_decision, 1 mV input | at most 3 ns | 1.23 | 1.76 | 1.70 | 1.03 | A |
+conversion_tt is met in CI. settling at fast_hot, wakeup, wakeup_valid_codes, pd_current and two of the five
+mismatch samples miss their limits. The model, the logic's bench against the model and the OpenROAD flow are not
+built yet, and their rows are open. `signoff/pending` lists every open item with its reason.
 
-The sine bench at tt took about 97 minutes of run A, with a 100-minute limit then, while the other runs shared
-the machine. In the same run the 10 MS/s stretch row read 44.96 dB. The bench now stops at 40 minutes to keep CI within its
-time, so conversion_tt and the stretch row are not measured in CI, and conversion_tt stays open until a whole-ADC cycle costs less. The model, the logic's
-bench against the model and the OpenROAD flow are not built yet, and their rows are open. `signoff/pending` lists every open item with its reason.
-
-Run A took these times with eight runs sharing the eight cores: sine at tt about 97 minutes, wakeup 28
-to 31 minutes (28 cycles), dc_levels 22 to 28 minutes (25 cycles in that run), power 22 minutes (12 cycles with
-the control as kit cells), comparator 7 to 9 minutes, pd_current 5 minutes, settling 4 minutes, and ota_loop,
-bias_startup and sampler under a minute each.
+ngspice runs the KLU solver here (`options = "klu"` under `[spice]`). Every figure above equals that of the last
+full run with Sparse 1.3 (2026-12-20) except settling at tt (1.36 mV then) and pd_current, which reads 46.5 uA with Sparse and 49.8 uA with KLU
+in the same deck (`signoff sim` at fast_hot, cause not traced yet), and the sine at tt took 31 minutes instead of 97. In this run, with
+up to ten simulations sharing the eight cores (`signoff sim ... sine --corner tt` ran beside it), the benches
+took these times: sine at tt 31 minutes (74 cycles) and at 10 MS/s 22, dc_levels 11 to 12 minutes (25 cycles), wakeup
+9 to 10 minutes (28 cycles), power 6 minutes (12 cycles with the control as kit cells), comparator 4 minutes,
+settling 2 minutes, ota_loop up to 2 minutes, pd_current 1 minute, and bias_startup and sampler a few seconds each.
+The bench part of the run took 45 minutes, because the 10 MS/s sine only started once a core was free.
 
 ## Building and testing
 
@@ -82,7 +82,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and the logic, runs the whole ADC at the typical corner and prints its codes and SNDR (the bench stops at 40 minutes and the sine took 97 with the cores shared, so it can end with no figure until a cycle costs less) |
+| `make sim` | builds the netlists and the logic, runs the whole ADC at the typical corner and prints its SNDR at 5 and 10 MS/s (about 30 minutes) |
 | `make test` | runs `signoff run` on each configuration in `signoff/`, the logic testbenches and the unit tests |
 | `make logic-test` | the conversion control's self-checking Icarus testbench |
 | `make synth` | maps the conversion control onto sky130_fd_sc_hd and writes it as SPICE |

@@ -114,8 +114,15 @@ the netlist, about 18 s for each converting cycle. With eight runs sharing the e
 (76 cycles with a 1 ns largest step) stopped at their 30 and 60 minute limits. The whole-ADC benches now use a
 5 ns largest step, which cut the time points of a ten-cycle run by a third, and the sine keeps just the cycles that
 its record needs (74). Even so, the sine at tt took 97 minutes in a full signoff run with the cores shared (48.4 dB),
-so in CI it stops at 40 minutes and its row stays open. The comparators hold 27 x 41 of the roughly 2,000
-devices, so a cheaper comparator or fewer time points in its regeneration is where a cycle can get cheaper.
+so in CI it first stopped at 40 minutes and its row stayed open.
+
+**Sparse 1.3 by default.** ngspice here was built with KLU but ran Sparse 1.3 in every bench (its log says
+'Using SPARSE 1.3 as Direct Linear Solver'). With `options = "klu"` under `[spice]` the sine at tt took 31 minutes
+in a full run with the cores shared and read the same 48.364 dB, and every other row read the figure of the
+Sparse run but settling at tt (1.378 against 1.36 mV) and pd_current. pd_current reads 49.8 uA with KLU and
+46.5 uA with Sparse in the same deck at fast_hot, not traced yet. The sine now has a 60-minute limit and its row
+is met in CI. The comparators still hold 27 x 41 of the roughly 2,000 devices, so a cheaper comparator is where a
+cycle can get cheaper next.
 
 **The first code after wake-up is off at fast_hot.** With its first level on the first sample flagged valid,
 dc_levels read 4.4 LSB at fast_hot: the first code was 8 against an ideal 4, and every other code lay within
