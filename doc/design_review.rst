@@ -68,8 +68,8 @@ its severity, the fix taken and the run that covers it. A case whose run does no
      - One cycle timed first; one conversion per DC level; faults on short rows; long benches given
        minutes.
      - Run times recorded in the README. With the KLU solver a whole-ADC cycle costs about 25 s of a loaded
-       core, the sine at tt takes about 31 minutes and a full signoff run about 46, still over the 30 minutes
-       that CI aims at.
+       core, the sine at tt takes 22 to 31 minutes, and CI took 38 minutes on a clean clone, still over the
+       30 minutes that it aims at.
    * - 10
      - valid ignored where pd is released in the cycle.
      - Minor

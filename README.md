@@ -65,13 +65,15 @@ mismatch samples miss their limits. The model, the logic's bench against the mod
 built yet, and their rows are open. `signoff/pending` lists every open item with its reason.
 
 ngspice runs the KLU solver here (`options = "klu"` under `[spice]`). Every figure above equals that of the last
-full run with Sparse 1.3 (2026-12-20) except settling at tt (1.36 mV then) and pd_current, which reads 46.5 uA with Sparse and 49.8 uA with KLU
-in the same deck (`signoff sim` at fast_hot, cause not traced yet), and the sine at tt took 31 minutes instead of 97. In this run, with
-up to ten simulations sharing the eight cores (`signoff sim ... sine --corner tt` ran beside it), the benches
-took these times: sine at tt 31 minutes (74 cycles) and at 10 MS/s 22, dc_levels 11 to 12 minutes (25 cycles), wakeup
-9 to 10 minutes (28 cycles), power 6 minutes (12 cycles with the control as kit cells), comparator 4 minutes,
-settling 2 minutes, ota_loop up to 2 minutes, pd_current 1 minute, and bias_startup and sampler a few seconds each.
-The bench part of the run took 45 minutes, because the 10 MS/s sine only started once a core was free.
+full run with Sparse 1.3 (2026-12-20) except settling at tt (1.36 mV then) and pd_current, which reads 46.5 uA
+with Sparse and 49.8 uA with KLU in the same deck (`signoff sim` at fast_hot, cause not traced yet). The sine at
+tt took 31 minutes instead of 97. In this run, with up to ten simulations sharing the eight cores
+(`signoff sim ... sine --corner tt` ran beside it), the benches took these times: sine at tt 31 minutes
+(74 cycles) and at 10 MS/s 22, dc_levels 11 to 12 minutes (25 cycles), wakeup 9 to 10 minutes (28 cycles),
+power 6 minutes (12 cycles with the control as kit cells), comparator 4 minutes, settling 2 minutes, ota_loop up
+to 2 minutes, pd_current 1 minute, and bias_startup and sampler a few seconds each. The bench part of the run took
+45 minutes, because the 10 MS/s sine only started once a core was free. `.ci/run` on a clean clone of the same
+configuration took 38 minutes.
 
 ## Building and testing
 

@@ -69,6 +69,12 @@ sources in a copy of that run gave 1.2 uA for each comparator: in reset the prec
 vdd and the input pairs are on, so the minimum-length tail carries its full off-state leakage. Not fixed yet; a
 longer tail (or a stacked one) at the same W/L is the next step. The same run gave 6.6 uA for the stage-1
 MDAC and 5.8 uA for stage 2 (13.9 and 13.1 uA for each stage with its comparators), which are not traced yet.
+The tail diagnosis was mistaken. A review of the first landing measured single devices at fast_hot: a 1 um
+nfet_01v8 at L = 0.15 um leaks 0.19 nA off, a pfet_01v8 175 nA, so the comparator's share lies in the standard
+pfets of its logic that reset holds off with the supply across them. A copy of pd_current with a 0 V sense source
+in each block's supply (`signoff sim` at fast_hot, KLU, 49.8 uA in all) gave 1.16 uA per comparator (31.2 uA for
+all 27), 7.5 and 5.5 uA for the dac_units of mdac1 and mdac2, 0.33 uA for each OTA and 1.5 uA for the bias. Not
+fixed yet; hvt pfets or kit cells in the comparator logic and the dac_units are the next step.
 
 **No model for pfet_01v8_lvt at L = 0.15 um.** ngspice stopped with "could not find a valid modelname". The
 latch pfets use L = 0.35 um.
