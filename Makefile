@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists sim test clean
 
-all: netlists cosim synth
+all: netlists cosim synth layout
 
 netlists: $(NETLISTS)
 
@@ -74,3 +74,41 @@ build/logic/conversion_control_gate_tb.vvp: rtl/conversion_control_tb.sv build/s
 
 logic-gate-test: build/logic/conversion_control_gate_tb.vvp
 	vvp -n $<
+
+# mdac1 layout: Magic draws it from layout/mdac1.tcl with the kit's device generators
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+PYTHON_EXE ?= python3
+MDAC1_TCL := layout/mdac1.tcl layout/mdac1_shapes.tcl layout/mdac1_dac.tcl layout/mdac1_ota.tcl
+
+.PHONY: layout layout-png
+
+layout: build/layout/mdac1.gds
+
+# Magic goes on after a script error, so its log is checked as well as the file
+build/layout/mdac1.gds: $(MDAC1_TCL)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mdac1.tcl < /dev/null > build/layout/mdac1.log 2>&1
+	@! grep -q -i 'error' build/layout/mdac1.log && test -s $@ || { cat build/layout/mdac1.log; echo "no layout in $@"; rm -f $@; exit 1; }
+
+# picture of the layout for the docs, drawn by KLayout with the kit's layer colours
+define MDAC1_PNG
+import sys
+import klayout.lay as lay
+gds, layers, png = sys.argv[1:4]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(layers)
+view.max_hier()
+box = view.active_cellview().cell.dbbox()
+view.zoom_box(box)
+view.save_image(png, 800, round(800 * box.height() / box.width()))
+endef
+export MDAC1_PNG
+
+layout-png: doc/mdac1.png
+
+doc/mdac1.png: build/layout/mdac1.gds
+	$(PYTHON_EXE) -c "$$MDAC1_PNG" $< $(LAYERS) $@

@@ -1,12 +1,12 @@
 * bias_startup: bias generator start-up after power-down release and after a slow supply ramp
 
-* loads of each generator: the two OTA reference diodes, the second-stage load gates on vcmfb
-* and about the capacitor-array top plates on vcmi
-.subckt bias_load ibias1 ibias2 vcmi vcmfb vload vdd vss
+* loads of each generator: the two OTA reference diodes, the four cascode gates of both OTAs
+* on vcas and about the capacitor-array top plates on vcmi
+.subckt bias_load ibias1 ibias2 vcmi vcas vload vdd vss
 xd1 ibias1 ibias1 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2 ibias2 ibias2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xg1 vload vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=6 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xg2 vload vcmfb vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=6 m=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xg1 vload vcas vload vload sky130_fd_pr__pfet_01v8_lvt l=1 w=40 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xg2 vload vcas vload vload sky130_fd_pr__pfet_01v8_lvt l=1 w=40 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xct vcmi vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mf=1 m=1
 .ends bias_load
 
@@ -18,20 +18,20 @@ rpd1 pd1d pd1 100
 vpdb1 pdb1d 0 pwl(0 0 1u 0 1.0002u {vdd})
 rpdb1 pdb1d pdb1 100
 vload1 vload1 0 0.9
-xbias1 pd1 pdb1 i11 i12 vcmi1 vcmfb1 sup1 0 bias
+xbias1 pd1 pdb1 i11 i12 vcmi1 vcas1 sup1 0 bias
 vs11 l11 i11 0
 vs12 l12 i12 0
-xload1 l11 l12 vcmi1 vcmfb1 vload1 sup1l 0 bias_load
+xload1 l11 l12 vcmi1 vcas1 vload1 sup1l 0 bias_load
 
 * case 2: supply ramps from 0 to vdd in 10 us with pd low
 vsup2 sup2 0 pwl(0 0 10u {vdd})
 vpdb2 pdb2 sup2 0
 rpd2 pd2 0 100
 vload2 vload2 0 0.9
-xbias2 pd2 pdb2 i21 i22 vcmi2 vcmfb2 sup2 0 bias
+xbias2 pd2 pdb2 i21 i22 vcmi2 vcas2 sup2 0 bias
 vs21 l21 i21 0
 vs22 l22 i22 0
-xload2 l21 l22 vcmi2 vcmfb2 vload2 sup2 0 bias_load
+xload2 l21 l22 vcmi2 vcas2 vload2 sup2 0 bias_load
 
 * gear integration: the trapezoidal rule rings point to point on the sensed currents
 .option method=gear

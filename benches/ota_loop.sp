@@ -50,8 +50,8 @@ vlo lo_drive 0 0
 rlo lo_drive lo 100
 
 * bias, one generator per circuit so that each gets its own ibias pin
-xbias1 lo hi ibias1 ibias_load vcmi1 vcmfb1 vdd 0 bias
-xbias2 lo hi ibias_spare2 ibias2 vcmi2 vcmfb2 vdd 0 bias
+xbias1 lo hi ibias1 ibias_load vcmi1 vcas1 vdd 0 bias
+xbias2 lo hi ibias_spare2 ibias2 vcmi2 vcas2 vdd 0 bias
 xspare2 ibias_spare2 ibias_spare2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mdac1 amplifying with all three units at +Vref (D = 3), so that no bottom plate floats,
@@ -59,15 +59,15 @@ xspare2 ibias_spare2 ibias_spare2 vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=4 ad
 rin1p vcm in1p 50
 rin1n vcm in1n 50
 xm1 in1p in1n out1p out1n lo hi lo hi hi lo hi hi hi hi hi hi
-+ vrefp vrefn vcmi1 vcm vcmfb1 ibias1 lo hi vdd 0 mdac1
++ vrefp vrefn vcmi1 vcm vcas1 ibias1 lo hi vdd 0 mdac1
 xload out1p out1n res2p res2n hi lo hi lo lo hi lo l0 l1 l2 l3 l4 l5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi1 vcm vcmfb1 ibias_load lo hi vdd 0 stage2
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi1 vcm vcas1 ibias_load lo hi vdd 0 stage2
 
 * mdac2 amplifying, loaded by the flash in reset
 rin2p vcm in2p 50
 rin2n vcm in2n 50
 xm2 in2p in2n out2p out2n lo hi lo hi hi lo hi hi hi hi hi hi
-+ vrefp vrefn vcmi2 vcm vcmfb2 ibias2 lo hi vdd 0 mdac2
++ vrefp vrefn vcmi2 vcm vcas2 ibias2 lo hi vdd 0 mdac2
 xflash out2p out2n lo f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
 + tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd 0 flash4
 
@@ -77,14 +77,24 @@ xflash out2p out2n lo f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
 * The inductors are open above 1 Hz and take no part in the loop gain.
 lsum1p xm1.sump vcmi1 1e12
 lsum1n xm1.sumn vcmi1 1e12
-ectl1 ctl1_dc 0 vol='(v(out1p)+v(out1n))/2 - v(vcm) + v(vcmfb1)'
+ectl1 ctl1_dc 0 vol='(v(out1p)+v(out1n))/2 - v(vcm) + v(xm1.xota.vcmfb)'
 lctl1 ctl1_dc xm1.xota.ctl 1e12
-ectll ctll_dc 0 vol='(v(res2p)+v(res2n))/2 - v(vcm) + v(vcmfb1)'
+ectll ctll_dc 0 vol='(v(res2p)+v(res2n))/2 - v(vcm) + v(xload.xmdac.xota.vcmfb)'
 lctll ctll_dc xload.xmdac.xota.ctl 1e12
 lsum2p xm2.sump vcmi2 1e12
 lsum2n xm2.sumn vcmi2 1e12
-ectl2 ctl2_dc 0 vol='(v(out2p)+v(out2n))/2 - v(vcm) + v(vcmfb2)'
+ectl2 ctl2_dc 0 vol='(v(out2p)+v(out2n))/2 - v(vcm) + v(xm2.xota.vcmfb)'
 lctl2 ctl2_dc xm2.xota.ctl 1e12
+
+* Without these guesses the operating point fails and the transient fallback stalls on the inductors.
+.nodeset v(xm1.xota.vcmfb)=0.9 v(xm1.xota.ctl)=0.9 v(xm1.xota.rep)=0.9 v(xm1.xota.cm1)=0.58
+.nodeset v(xm1.xota.x1)=0.58 v(xm1.xota.x2)=0.58 v(xm1.xota.c1)=0.95 v(xm1.xota.c2)=0.95 v(xm1.xota.tail)=1.2
+.nodeset v(xm1.xota.ad)=1.1 v(xm1.xota.atail)=0.2 v(xm1.xota.nb)=0.7
+.nodeset v(xm2.xota.vcmfb)=0.9 v(xm2.xota.ctl)=0.9 v(xm2.xota.rep)=0.9 v(xm2.xota.cm1)=0.58
+.nodeset v(xm2.xota.x1)=0.58 v(xm2.xota.x2)=0.58 v(xm2.xota.c1)=0.95 v(xm2.xota.c2)=0.95 v(xm2.xota.tail)=1.2
+.nodeset v(xm2.xota.ad)=1.1 v(xm2.xota.atail)=0.2 v(xm2.xota.nb)=0.7
+.nodeset v(xload.xmdac.xota.vcmfb)=0.9 v(xload.xmdac.xota.ctl)=0.9 v(xload.xmdac.xota.rep)=0.9
+.nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9
 
 * Injection. A voltage source in series with a capacitor equals a current V*Y across it, so each
 * loop is broken inside a capacitor of its own path: Cf for the differential loop, the CMFB sense
@@ -100,9 +110,9 @@ xrf2 rf2 0 sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88 mf=1 m=1
 vmf2 mf2 0 dc 0 ac 1
 xmf2 mf2 0 sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88 mf=1 m=1
 vrc rc 0 dc 0 ac 0
-xrc rc 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1 m=1
+xrc rc 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 mf=1 m=1
 vmc mc 0 dc 0 ac 1
-xmc mc 0 sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 mf=1 m=1
+xmc mc 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 mf=1 m=1
 
 * differential: +V in Cf of the p side, -V on the n side; current +1 A / -1 A at the bottom plates
 ff1p xm1.botfp xm1.sump vrf1 -1
@@ -249,6 +259,7 @@ let f = fc_cm1/1e6
 echo "fc_cm_mdac1_mhz = $&f"
 let f = fc_cm2/1e6
 echo "fc_cm_mdac2_mhz = $&f"
+echo "loop_gain_mdac1_db = $&g0_dm1"
 echo "gain_db = $&gain1"
 let f = 10^(gbw1/20)
 echo "gbw_mhz = $&f"

@@ -65,7 +65,7 @@ rpdb pdbd pdb 50
 vpd pdd 0 0
 rpd pdd pd 50
 
-xbias pd pdb ibias1 ibias2 vcmi vcmfb vdd 0 bias
+xbias pd pdb ibias1 ibias2 vcmi vcas vdd 0 bias
 
 * input: -0.49 V for two cycles, then +0.49 V from 350 ns, sampled in the cycle that starts at 400 ns
 vinp inpd 0 pwl(0 0.655 350n 0.655 351n 1.145)
@@ -74,9 +74,9 @@ vinn innd 0 pwl(0 1.145 350n 1.145 351n 0.655)
 rinn innd inn 50
 
 xs1 inp inn res1p res1n s1 s1b s1e s1eb s2 s2b c1 t0 t1 t2 t3 t4 t5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcmfb ibias1 pre preb vdd 0 stage1
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcas ibias1 pre preb vdd 0 stage1
 xs2 res1p res1n res2p res2n s2 s2b s2e s2eb s1 s1b c2 u0 u1 u2 u3 u4 u5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcmfb ibias2 pre preb vdd 0 stage2
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcas ibias2 pre preb vdd 0 stage2
 
 .tran 0.1n 600n
 .save v(inp) v(inn) v(res1p) v(res1n) v(vcm) v(vrefp) v(vrefn) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
@@ -119,6 +119,8 @@ echo "ideal_v = $&ideal"
 echo "code_d = $&d"
 let cm_mv = 1000*cm_offset
 echo "cm_offset_mv = $&cm_mv"
+let cm_err = abs(cm_mv)
+echo "cm_error_mv = $&cm_err"
 .endc
 
 .end

@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases
-through it. A second reading of the plan later added the last three cases. Each row gives the failing case,
-its severity, the fix taken and the run that covers it. A case whose run does not exist yet says so.
+through it. A second reading of the plan later added cases 14 to 16, and a review of the first landing, with the
+leakage figures measured on single devices at ff, 125 C and 1.89 V, added cases 17 to 20. Each row gives the
+failing case, its severity, the fix taken and the run that covers it. A case whose run does not exist yet says
+so.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +112,36 @@ its severity, the fix taken and the run that covers it. A case whose run does no
      - Serious
      - CMFB applied to the second-stage PMOS loads; the first stage sets its own common mode.
      - ota_loop (pm_cm) at every corner.
+   * - 17
+     - A 73 dB OTA cannot give 60 dB of loop gain: ota_loop read 71.7 dB of OTA gain and 52.8 dB of loop gain
+       at tt, a feedback factor of 0.11 instead of 0.23.
+     - Serious
+     - Cascodes on the pair's drains, lvt loads and drivers, vcmi raised to 0.37 vdd. Most of the missing
+       feedback factor turned out to be the bench: the 0.2 fF output-to-summing-node estimate was a second
+       feedback path that the injection in Cf left closed (design notes). The target is a project row on the
+       loop gain, at least 60 dB.
+     - ota_loop (row ota_loop_gain) and settling at every corner. The full signoff run of 2026-12-21 reads 60.1, 57.9, 60.3 and 53.2 dB at tt,
+       slow_hot, slow_cold and fast_hot, so the row is open at the hot corners; settling reads 0.41 to 1.10 mV.
+   * - 18
+     - The diode replica for vcmfb copies W/L and current but not the drain voltages, and leaves -62 to -80 mV
+       of output common-mode error at fast_hot.
+     - Serious
+     - Each OTA has a replica of one driver unit and one load unit of its own output stage, whose drain a
+       small amplifier holds at vcmo by moving vcmfb; the whole second-stage load is on the CMFB.
+     - settling (row settling_cm, within 10 mV) at every corner. The full signoff run of 2026-12-21 reads -6.0, -13.7, -5.5 and -13.9 mV, so the row
+       is open at the hot corners.
+   * - 19
+     - The wake-up count cannot shrink while the CMFB preset differs from the settled state, because each
+       refresh only halves the error when Cs equals the sense capacitance.
+     - Serious
+     - The preset now equals the settled state (the replica of case 18), and Cs is four times the sense
+       capacitance. Releasing the preset on the first enabled edge and sizing the count from the bias and
+       CMFB time constants are not done yet.
+     - wakeup bench with its short power-down pulse (rows wakeup and wakeup_valid_codes). The full signoff run of 2026-12-21 reads 1.77 to 1.81 us and one code 3 LSB off at
+       slow_cold, so wakeup_valid_codes is open.
+   * - 20
+     - The power-down current is not in the comparator tails: standard pfets held off in the comparators'
+       and dac_units' logic leak 175 nA per um at fast_hot.
+     - Serious
+     - hvt pfets in the comparator's and the dac_unit's logic.
+     - pd_current at fast_hot, and a copy of it with a sense source in each block's supply. The full signoff run of 2026-12-21 reads 3.86 uA.

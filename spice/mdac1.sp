@@ -1,7 +1,7 @@
 * mdac1: flip-around MDAC of gain 4, 200 fF MIM units
 
 .subckt mdac1 inp inn outp outn ps psb pse pseb pa pab hi0 lo0 hi1 lo1 hi2 lo2
-+ vrefp vrefn vcmi vcmo vcmfb ibias pre preb vdd vss
++ vrefp vrefn vcmi vcmo vcas ibias pre preb vdd vss
 
 * capacitor array: three Cs and one Cf a side, 200 fF units for a gain of 4
 * (top plates of the p side on the OTA's inn)
@@ -41,15 +41,14 @@ xmfnn botfn pa outn vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=4 nf=2 ad=0.58 as=1
 xmfnp botfn pab outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * OTA: idle (outputs shorted) in the sampling phase, amplifies in pa
-xota sumn sump outp outn vcmo vcmfb ibias ps psb pa pab pre preb vdd vss ota
+xota sumn sump outp outn vcmo vcas ibias ps psb pa pab pre preb vdd vss ota
 
-* estimated wire loads: shielded summing-node runs, output runs, and the
-* output-to-summing-node coupling left past the grounded shield
+* estimated wire loads: shielded summing-node and output runs. The output-to-summing-node
+* coupling is left to the extracted layout, because a coupling across Cf's injection point
+* is a feedback path that ota_loop cannot open (design notes).
 cwsump sump vss 15f
 cwoutp outp vss 20f
-cxsump outp sump 0.2f
 cwsumn sumn vss 15f
 cwoutn outn vss 20f
-cxsumn outn sumn 0.2f
 
 .ends mdac1

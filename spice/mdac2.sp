@@ -1,7 +1,7 @@
 * mdac2: flip-around MDAC of gain 4, 100 fF MIM units
 
 .subckt mdac2 inp inn outp outn ps psb pse pseb pa pab hi0 lo0 hi1 lo1 hi2 lo2
-+ vrefp vrefn vcmi vcmo vcmfb ibias pre preb vdd vss
++ vrefp vrefn vcmi vcmo vcas ibias pre preb vdd vss
 
 * capacitor array: three Cs and one Cf a side, 100 fF units for a gain of 4
 * (top plates of the p side on the OTA's inn)
@@ -41,7 +41,7 @@ xmfnn botfn pa outn vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=2 nf=2 ad=0.29 as=0
 xmfnp botfn pab outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
 * OTA: idle (outputs shorted) in the sampling phase, amplifies in pa
-xota sumn sump outp outn vcmo vcmfb ibias ps psb pa pab pre preb vdd vss ota
+xota sumn sump outp outn vcmo vcas ibias ps psb pa pab pre preb vdd vss ota
 
 * estimated wire loads: shielded summing-node runs, output runs, and the
 * output-to-summing-node coupling left past the grounded shield

@@ -1,7 +1,7 @@
 * stage1: first 2.5-bit stage, six comparators and mdac1
 
 .subckt stage1 inp inn outp outn ps psb pse pseb pa pab clk t0 t1 t2 t3 t4 t5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcmo vcmfb ibias pre preb vdd vss
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcmo vcas ibias pre preb vdd vss
 
 * sub-ADC, thresholds -5/8 .. +5/8 Vref
 xc0 inp inn tap3 tap13 clk t0 t0b vdd vss comparator
@@ -13,6 +13,6 @@ xc5 inp inn tap13 tap3 clk t5 t5b vdd vss comparator
 
 * residue amplifier, unit j pairs the comparators at +-(2j+1)/8
 xmdac inp inn outp outn ps psb pse pseb pa pab t3 t2 t4 t1 t5 t0
-+ vrefp vrefn vcmi vcmo vcmfb ibias pre preb vdd vss mdac1
++ vrefp vrefn vcmi vcmo vcas ibias pre preb vdd vss mdac1
 
 .ends stage1

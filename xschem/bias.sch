@@ -9,7 +9,7 @@ C {ipin.sym} -600 -370 0 0 {name=p_pdb lab=pdb}
 C {opin.sym} -450 -340 0 0 {name=p_ibias1 lab=ibias1}
 C {opin.sym} -450 -310 0 0 {name=p_ibias2 lab=ibias2}
 C {opin.sym} -450 -280 0 0 {name=p_vcmi lab=vcmi}
-C {opin.sym} -450 -250 0 0 {name=p_vcmfb lab=vcmfb}
+C {opin.sym} -450 -250 0 0 {name=p_vcas lab=vcas}
 C {iopin.sym} -450 -220 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -450 -190 0 0 {name=p_vss lab=vss}
 T {beta multiplier} -100 -90 0 0 0.3 0.3 {}
@@ -105,37 +105,16 @@ C {lab_pin.sym} 240 370 0 1 {name=l40 sig_type=std_logic lab=ibias2}
 C {lab_pin.sym} 200 400 0 0 {name=l41 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 430 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=l43 sig_type=std_logic lab=vss}
-T {CMFB reference, a replica of one second-stage load finger} -100 510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MO3 L=2 W=4.5 nf=1 mult=2
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l44 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} -20 600 0 0 {name=l45 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 20 630 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {a quarter of one side of the second-stage load, both lengths, at 22.5 uA} 160 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 600 0 0 {name=MR L=1 W=3 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 240 630 0 1 {name=l48 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 200 600 0 0 {name=l49 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 240 570 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 240 600 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 600 0 0 {name=MR2 L=2 W=6 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 630 0 1 {name=l48b sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 620 600 0 0 {name=l49b sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 660 570 0 1 {name=l50b sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 660 600 0 1 {name=l51b sig_type=std_logic lab=vdd}
-T {the L = 2 part of the same load} 600 645 0 0 0.15 0.15 {}
-T {holds vcmfb through Cs refresh} 380 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 600 0 0 {name=CR model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 570 0 1 {name=l52 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 440 630 0 1 {name=l53 sig_type=std_logic lab=vdd}
+T {cascode gate: a tap of the same divider} -100 510 0 0 0.3 0.3 {}
+T {vcas = 0.23 vdd, so the pair gets 0.14 vdd} -60 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RV3 W=0.35 L=43.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 570 0 1 {name=l44 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 0 630 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 600 0 0 {name=l46 sig_type=std_logic lab=vss}
+T {holds vcas through the cascode gate kicks} 160 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 600 0 0 {name=CVC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l47 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 220 630 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {top-plate common mode} -100 710 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MV L=0.35 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,14 +124,14 @@ C {lab_pin.sym} 20 830 0 1 {name=l54 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} -20 800 0 0 {name=l55 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 770 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {divider: vcmi = 0.30 vdd} 160 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 220 800 0 0 {name=RV1 W=0.35 L=130 model=res_high_po spiceprefix=X mult=1}
+T {divider: vcmi = 0.37 vdd} 160 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 220 800 0 0 {name=RV1 W=0.35 L=117.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 770 0 1 {name=l58 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 220 830 0 1 {name=l59 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 200 800 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 800 0 0 {name=RV2 W=0.35 L=57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 800 0 0 {name=RV2 W=0.35 L=26.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 770 0 1 {name=l61 sig_type=std_logic lab=vcmi}
-C {lab_pin.sym} 440 830 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 830 0 1 {name=l62 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 420 800 0 0 {name=l63 sig_type=std_logic lab=vss}
 T {absorbs top-plate kicks} 600 845 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 800 0 0 {name=CV model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
@@ -183,14 +162,6 @@ C {lab_pin.sym} 460 970 0 1 {name=l74 sig_type=std_logic lab=su}
 C {lab_pin.sym} 420 1000 0 0 {name=l75 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 460 1030 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 460 1000 0 1 {name=l77 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 1000 0 0 {name=MD4 L=0.35 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 680 1030 0 1 {name=l78 sig_type=std_logic lab=vcmfb}
-C {lab_pin.sym} 640 1000 0 0 {name=l79 sig_type=std_logic lab=pdb}
-C {lab_pin.sym} 680 970 0 1 {name=l80 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 1000 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 1000 0 0 {name=MD5 L=0.5 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

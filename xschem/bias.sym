@@ -26,9 +26,9 @@ T {ibias2} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vcmi dir=out}
 L 7 -80 80 -60 80 {}
 T {vcmi} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vcmfb dir=out}
+B 5 -82.5 97.5 -77.5 102.5 {name=vcas dir=out}
 L 7 -80 100 -60 100 {}
-T {vcmfb} -55 94 0 0 0.15 0.15 {}
+T {vcas} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=vdd dir=inout}
 L 7 -80 120 -60 120 {}
 T {vdd} -55 114 0 0 0.15 0.15 {}

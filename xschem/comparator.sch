@@ -126,10 +126,11 @@ C {lab_pin.sym} 880 100 0 0 {name=l52 sig_type=std_logic lab=clk}
 T {xa and xb are precharged too, so no charge from the last decision is left} -300 220 0 0 0.15 0.15 {}
 T {NAND SR latch, holds through precharge} 1600 -600 0 0 0.3 0.3 {}
 T {on and op see only equal inverters, never the latch state} 1100 -440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -400 0 0 {name=MP_on_1 L=0.15 W=1 nf=1 mult=1
+T {pfets of the inverters and the latch are hvt: reset holds about 7 um of them off with the full supply across them, and a standard pfet leaks about 0.18 uA per um at fast_hot} 1100 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 -400 0 0 {name=MP_on_1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -370 0 1 {name=l54 sig_type=std_logic lab=on_1}
 C {lab_pin.sym} 1120 -400 0 1 {name=l55 sig_type=std_logic lab=vdd}
@@ -143,10 +144,10 @@ C {lab_pin.sym} 1120 -310 0 1 {name=l57 sig_type=std_logic lab=on_1}
 C {lab_pin.sym} 1120 -250 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 -280 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 -280 0 0 {name=l60 sig_type=std_logic lab=on}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -400 0 0 {name=MP_on_2 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -400 0 0 {name=MP_on_2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1320 -430 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -370 0 1 {name=l62 sig_type=std_logic lab=on_2}
 C {lab_pin.sym} 1320 -400 0 1 {name=l63 sig_type=std_logic lab=vdd}
@@ -159,10 +160,10 @@ C {lab_pin.sym} 1320 -310 0 1 {name=l65 sig_type=std_logic lab=on_2}
 C {lab_pin.sym} 1320 -250 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -280 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 -280 0 0 {name=l68 sig_type=std_logic lab=on_1}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=MP_op_1 L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 100 0 0 {name=MP_op_1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 70 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 130 0 1 {name=l70 sig_type=std_logic lab=op_1}
 C {lab_pin.sym} 1120 100 0 1 {name=l71 sig_type=std_logic lab=vdd}
@@ -175,10 +176,10 @@ C {lab_pin.sym} 1120 190 0 1 {name=l73 sig_type=std_logic lab=op_1}
 C {lab_pin.sym} 1120 250 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1120 220 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 220 0 0 {name=l76 sig_type=std_logic lab=op}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 100 0 0 {name=MP_op_2 L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 100 0 0 {name=MP_op_2 L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 130 0 1 {name=l78 sig_type=std_logic lab=op_2}
 C {lab_pin.sym} 1320 100 0 1 {name=l79 sig_type=std_logic lab=vdd}
@@ -191,19 +192,19 @@ C {lab_pin.sym} 1320 190 0 1 {name=l81 sig_type=std_logic lab=op_2}
 C {lab_pin.sym} 1320 250 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 220 0 1 {name=l83 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 220 0 0 {name=l84 sig_type=std_logic lab=op_1}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=MPspa L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 -400 0 0 {name=MPspa L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 -430 0 1 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -370 0 1 {name=l86 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1620 -400 0 1 {name=l87 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -400 0 0 {name=l88 sig_type=std_logic lab=on_2}
 T {W 2 / 2 L 0.15: drives a logic input and the DAC decode} 1670 -420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MPspb L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 -400 0 0 {name=MPspb L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 -430 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -370 0 1 {name=l90 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1820 -400 0 1 {name=l91 sig_type=std_logic lab=vdd}
@@ -224,18 +225,18 @@ C {lab_pin.sym} 1620 -160 0 1 {name=l97 sig_type=std_logic lab=sp_mid}
 C {lab_pin.sym} 1620 -100 0 1 {name=l98 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 -130 0 1 {name=l99 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 -130 0 0 {name=l100 sig_type=std_logic lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MPsna L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1600 100 0 0 {name=MPsna L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 1 {name=l101 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 130 0 1 {name=l102 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1620 100 0 1 {name=l103 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 100 0 0 {name=l104 sig_type=std_logic lab=op_2}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 100 0 0 {name=MPsnb L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 100 0 0 {name=MPsnb L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 130 0 1 {name=l106 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1820 100 0 1 {name=l107 sig_type=std_logic lab=vdd}
@@ -286,10 +287,10 @@ C {lab_pin.sym} 2500 670 0 1 {name=l129 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2500 730 0 1 {name=l130 sig_type=std_logic lab=vss}
 T {wire-load estimate} 2530 690 0 0 0.15 0.15 {}
 T {tail clock, delayed behind the gate switches} -700 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 1000 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -600 1000 0 0 {name=MI1P L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -580 970 0 1 {name=l201 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -580 1030 0 1 {name=l202 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} -580 1000 0 1 {name=l203 sig_type=std_logic lab=vdd}
@@ -302,10 +303,10 @@ C {lab_pin.sym} -580 1090 0 1 {name=l205 sig_type=std_logic lab=ckb}
 C {lab_pin.sym} -580 1150 0 1 {name=l206 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -580 1120 0 1 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -620 1120 0 0 {name=l208 sig_type=std_logic lab=clk}
-C {sky130_fd_pr/pfet_01v8.sym} -400 1000 0 0 {name=MI2P L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -400 1000 0 0 {name=MI2P L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -380 970 0 1 {name=l209 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -380 1030 0 1 {name=l210 sig_type=std_logic lab=ckd}
 C {lab_pin.sym} -380 1000 0 1 {name=l211 sig_type=std_logic lab=vdd}

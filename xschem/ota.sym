@@ -26,9 +26,9 @@ T {outn} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vcmo dir=in}
 L 7 -80 80 -60 80 {}
 T {vcmo} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=vcmfb dir=in}
+B 5 -82.5 97.5 -77.5 102.5 {name=vcas dir=in}
 L 7 -80 100 -60 100 {}
-T {vcmfb} -55 94 0 0 0.15 0.15 {}
+T {vcas} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ibias dir=inout}
 L 7 -80 120 -60 120 {}
 T {ibias} -55 114 0 0 0.15 0.15 {}

@@ -14,7 +14,7 @@ word.
              └─ 6 comparators              └─ 6 comparators              │
                   │  ta[5:0]                    │  tb[5:0]               │  tf[14:0]
  ladder (16 x res_high_po, vrefp..vrefn) ── thresholds to all 27 comparators
- bias (beta multiplier, start-up, pd) ── OTA currents, vcmi, vcmfb
+ bias (beta multiplier, start-up, pd) ── OTA currents, vcmi, cascode gate vcas
  clock_gate (kit cells) ── switch phases and comparator clocks, all off while en is low
  conversion_control (SystemVerilog) ── en, CMFB preset, dout[7:0] = 32 ta + 8 tb + tf (ones counts), valid
 ```
@@ -35,52 +35,51 @@ word.
 ## Results
 
 Every figure below comes from the schematic, simulated as transistors in ngspice at the specification's corners
-(tt 27 C 1.8 V; slow_hot ss 125 C 1.71 V; slow_cold ss -40 C 1.71 V; fast_hot ff 125 C 1.89 V). Nothing is
-extracted yet, because mdac1 is not drawn, so the rows that the specification judges after extraction are judged
-on the schematic so far. One run made them all: `signoff run signoff/nailpipe.toml` in a copy of the work tree
-on 2026-12-21, every bench at every corner and mismatch sample, with the KLU solver.
+(tt 27 C 1.8 V; slow_hot ss 125 C 1.71 V; slow_cold ss -40 C 1.71 V; fast_hot ff 125 C 1.89 V). mdac1 is drawn
+in Magic (doc/mdac1.png) but its extracted netlist is not simulated yet, so the rows that the specification
+judges after extraction are still judged on the schematic. One run made them all: `signoff run
+signoff/nailpipe.toml` in a copy of the work tree on 2026-12-21, every bench at every corner and mismatch sample,
+with the KLU solver.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | 48.36 | | | |
-| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | 44.96 | | | |
-| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | 0.467 | 0.467 | 0.600 | 0.933 |
-| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | 0.67, 0.93, 1.40, 1.27, 0.60 | | | |
-| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | 0 | 0 | 1 | 0 |
-| settling, stage-1 residue error | at most 2 mV | 1.38 | 1.69 | 1.24 | 2.60 |
-| pm_dm, OTA differential loop | at least 55 deg | 71.1 | 73.0 | 72.7 | 71.0 |
-| pm_cm, OTA common-mode loop | at least 55 deg | 67.0 | 69.6 | 68.9 | 65.8 |
-| wakeup, release to first good valid code | at most 2 us | 2.01 | 2.01 | 2.01 | 1.81 |
-| wakeup_code, settled code against the ideal one | at most 6 LSB | 1 | 1 | 1 | 1 |
-| wakeup_valid_codes, valid codes over 1 LSB off | 0 | 2 | 2 | 2 | 1 |
-| bias_startup, to within 2% of the final current | at most 1 us | 0.059 | 0.064 | 0.063 | 0.374 |
-| pd_current, supply and reference current in power-down | at most 10 uA | | | | 49.8 |
-| power at 5 MS/s, control as kit cells | at most 7 mW | 1.28 | | | |
+| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | 47.93 | | | |
+| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | 47.69 | | | |
+| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | 0.467 | 0.467 | 0.467 | 0.467 |
+| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | 0.93, 0.67, 0.87, 0.67, 0.47 | | | |
+| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | 0 | 0 | 0 | 0 |
+| settling, stage-1 residue error | at most 2 mV | 0.41 | 0.85 | 0.21 | 1.10 |
+| pm_dm, OTA differential loop | at least 55 deg | 70.6 | 73.1 | 70.6 | 69.8 |
+| pm_cm, OTA common-mode loop | at least 55 deg | 101.8 | 103.5 | 102.7 | 102.7 |
+| wakeup, release to first good valid code | at most 2 us | 1.77 | 1.77 | 1.81 | 1.77 |
+| wakeup_code, settled code against the ideal one | at most 6 LSB | 0 | 0 | 0 | 0 |
+| wakeup_valid_codes, valid codes over 1 LSB off | 0 | 0 | 0 | 1 | 0 |
+| bias_startup, to within 2% of the final current | at most 1 us | 0.051 | 0.058 | 0.056 | 0.374 |
+| pd_current, supply and reference current in power-down | at most 10 uA | | | | 3.86 |
+| power at 5 MS/s, control as kit cells | at most 7 mW | 1.10 | | | |
+| ota_loop_gain, mdac1 loop gain at 1 kHz | at least 60 dB | 60.1 | 57.9 | 60.3 | 53.2 |
+| settling_cm, stage-1 output common mode against vcm | at most 10 mV | 6.0 | 13.7 | 5.5 | 13.9 |
 | sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | 86.5 | 118.5 | 157.1 | 69.9 |
-| comparator_threshold, k = +7 and -7 | at most 5 mV | 0.33 | 1.09 | 0.41 | 0.60 |
-| comparator_decision, 1 mV input | at most 3 ns | 1.23 | 1.76 | 1.70 | 1.03 |
+| comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | 28.7 | 29.6 | 29.0 | 28.4 |
+| comparator_decision, 1 mV input | at most 3 ns | 1.42 | 2.04 | 2.10 | 1.21 |
 
-conversion_tt is met in CI. settling at fast_hot, wakeup, wakeup_valid_codes, pd_current and two of the five
-mismatch samples miss their limits. The model, the logic's bench against the model and the OpenROAD flow are not
-built yet, and their rows are open. `signoff/pending` lists every open item with its reason.
+conversion_tt is met in CI. ota_loop_gain and settling_cm miss at the hot corners, wakeup_valid_codes at
+slow_cold, and comparator_threshold misses in its shifted common-mode cases (0.27 to 1.09 mV with the input pair
+at 0.9 V). The model, the logic's bench against the model and the OpenROAD flow are not built yet, and their rows
+are open. `signoff/pending` lists every open item with its reason.
 
-ngspice runs the KLU solver here (`options = "klu"` under `[spice]`). Every figure above equals that of the last
-full run with Sparse 1.3 (2026-12-20) except settling at tt (1.36 mV then) and pd_current, which reads 46.5 uA
-with Sparse and 49.8 uA with KLU in the same deck (`signoff sim` at fast_hot, cause not traced yet). The sine at
-tt took 31 minutes instead of 97. In this run, with up to ten simulations sharing the eight cores
-(`signoff sim ... sine --corner tt` ran beside it), the benches took these times: sine at tt 31 minutes
-(74 cycles) and at 10 MS/s 22, dc_levels 11 to 12 minutes (25 cycles), wakeup 9 to 10 minutes (28 cycles),
-power 6 minutes (12 cycles with the control as kit cells), comparator 4 minutes, settling 2 minutes, ota_loop up
-to 2 minutes, pd_current 1 minute, and bias_startup and sampler a few seconds each. The bench part of the run took
-45 minutes, because the 10 MS/s sine only started once a core was free. `.ci/run` on a clean clone of the same
-configuration took 38 minutes.
+ngspice runs the KLU solver here (`options = "klu"` under `[spice]`). In this run, with up to nine simulations
+sharing the eight cores, the benches took these times: sine at tt 23 minutes and at 10 MS/s 19, dc_levels 8 to 9 minutes a run, comparator 8 to 10 minutes
+(three common modes), wakeup 6 minutes, power 4 minutes, settling 1.5 minutes, pd_current 1 minute, and
+ota_loop, bias_startup and sampler under a minute each. The bench part of the run took 36 minutes. `.ci/run` on a clean clone of the committed
+configuration took CI_TIME.
 
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem,
-Icarus Verilog and Yosys, and the SKY130 kit under `$PDK_ROOT`. The last line that `signoff run` prints is its
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending` with its reason.
+Icarus Verilog, Yosys and Magic (KLayout only for the layout picture), and the SKY130 kit under `$PDK_ROOT`.
+The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in `signoff/pending` with its reason.
 
 | Command | What it does |
 |---|---|
@@ -88,6 +87,8 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | `make test` | runs `signoff run` on each configuration in `signoff/`, the logic testbenches and the unit tests |
 | `make logic-test` | the conversion control's self-checking Icarus testbench |
 | `make synth` | maps the conversion control onto sky130_fd_sc_hd and writes it as SPICE |
+| `make layout` | draws mdac1 in Magic from layout/mdac1.tcl and writes build/layout/mdac1.gds |
+| `make layout-png` | redraws doc/mdac1.png, the picture of that layout, with KLayout |
 
 `.ci/run` installs what the project uses and runs `make test` in a clean clone.
 
@@ -102,5 +103,6 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 | benches/ | ngspice decks and their post scripts |
 | model/ | measurements on the output codes (the model of errors and noise is not built yet) |
 | signoff/ | configuration, the copy of the specification's limits, open items |
-| doc/ | design review and design notes |
+| layout/ | Magic Tcl script of mdac1 |
+| doc/ | design review, design notes and the picture of the mdac1 layout |
 | tests/ | unit tests and planted faults |

@@ -20,7 +20,9 @@ capacitors (common mode) with a controlled source driven by a replica of the sam
 current at the same node.
 
 **No operating point with floating summing nodes.** The summing and CMFB nodes hold only charge. ota_loop ties
-them through 1e12 H inductors, open above 1 Hz, and settling uses rshunt = 1e12 with a preset first cycle.
+them through 1e12 H inductors, open above 1 Hz, and settling uses rshunt = 1e12 with a preset first cycle. With
+the replica loop added, the operating point failed and the transient fallback then stalled for minutes on the
+inductors, so ota_loop gives nodesets for the OTAs' inner nodes.
 
 **Output common mode 49 to 67 mV below vcmo at tt.** Once the SC CMFB has settled, the output common-mode
 error equals the difference between the load gate voltage that balances the output stage and vcmfb, whatever
@@ -38,8 +40,71 @@ was tried (mdac1 outputs at 3 mV).
 
 **Gain short of 70 dB at the hot corners.** The first stage is limited by the input pair's own output
 conductance (gm/gds about 66 at slow_cold). Longer pair and loads with 2.4 MOhm averaging reached 68.6 dB at
-fast_hot but cost GBW and common-mode margin, so the first cut stays, with settling at 2.56 mV at fast_hot.
-Cascodes are the likely fix.
+fast_hot but cost GBW and common-mode margin, so the first cut stayed, with settling at 2.60 mV at fast_hot.
+Cascodes were the fix (next notes).
+
+**Settling at fast_hot was a static error, not a slow one.** The first landing read 52.8 dB of loop gain at tt
+and 47.3 dB at fast_hot against 71.7 and 64.4 dB of OTA gain. We first took the 19 dB between them for the
+pair's gate capacitance and its Miller part on the summing node, and a cascode does remove the Miller part.
+Most of it was the bench, though (next note). The OTA now has lvt PMOS cascodes on the pair's drains (both
+40/1 x 2, body on their own source) with their gates on vcas, a tap of the vcmi divider in the bias
+generator. Pair and cascodes run at the same current density, so the pair keeps vcmi - vcas = 0.14 vdd across
+it at every corner. The first-stage loads and the drivers went to lvt NMOS to keep x low enough for the
+cascode at fast_hot, and vcmi rose from 0.30 to 0.37 vdd for the same reason. Settling now reads
+0.41, 0.85, 0.21 and 1.10 mV at tt, slow_hot, slow_cold and fast_hot in the full signoff run of
+2026-12-21, against 1.38 to 2.60 mV before.
+
+**A coupling across the injection point hides loop gain.** ota_loop opens the differential loop inside Cf. The
+0.2 fF output-to-summing-node coupling that mdac1's schematic carried as a wire-load estimate is a second
+feedback path that the injection does not open, and with 75 dB of OTA gain it closes an inner loop of gain
+about 1.6 at 1 kHz. The bench then read the loop gain 8.7 dB low (56.0 against 64.7 dB at tt, with the feedback
+factor apparently falling from 0.20 at 100 kHz to 0.076 at 1 kHz). The estimate left mdac1's schematic, and the
+coupling comes back with the extracted layout, whose shield must keep it well under 0.02 fF for ota_loop to read
+true. mdac2 keeps its estimate, and its loop gain at 1 kHz (no row) reads low for the same reason.
+
+**The first stage railed in the idle phase.** With its outputs shorted and both inputs on vcmi, the OTA runs
+open loop, and the cascoded first stage amplifies its own offset until x1 and x2 part by tens of mV. The output
+short then passes 80 to 100 mV, and the drivers' square law pulls the output common mode down by up to 60 mV.
+In mismatch sample 4 this was mdac2's OTA, and it moved the flash thresholds by 20 to 23 mV (found by switching
+off each group's mismatch in a copy of the kit's models, so that every other device kept its draw). An lvt nfet
+(1/0.15) now shorts x1 to x2 in the idle phase. With the new OTA the five mismatch samples read 0.93, 0.67,
+0.87, 0.67 and 0.47 LSB (1.40 and 1.27 LSB before in samples 3 and 4) in the full signoff run of 2026-12-21.
+
+**x common mode moved between the phases.** cm1, the averaging node and the replica's gate, sits behind 0.55
+MOhm and about 0.5 pF of load gates, so it could not follow x when the summing nodes' common mode stepped at the
+start of each phase, and x moved 7 mV away from cm1 (5% of the drivers' current). CA went from 18 to 200 fF.
+
+**vcmfb from a replica of the output stage.** An SC CMFB holds the output common mode at vcmo plus the
+difference between the gate voltage that balances the output stage and vcmfb. The diode replica in the bias
+generator copied W/L and current but not the drain voltages (0.99 V across the loads at 1.89 V against about
+0.45 V in the diodes) and left -80 mV at fast_hot. Each OTA now has one driver unit and one load unit of its own
+output stage as a replica, with the driver's gate on cm1, and a five-transistor amplifier that holds the
+replica's drain at vcmo by moving vcmfb. A 22 um resistor from the replica's drain to vcmo, which carries no
+current at balance, keeps that node's pole above the loop's crossover, and 0.5 pF on vcmfb is the dominant pole.
+Replica units equal the output stage's units, because a replica of narrower fingers read 20 mV off through the
+narrow-width effect.
+
+**Common-mode loop gain under 20 dB.** Splitting the output load between the CMFB and vcmfb left the
+common-mode loop 18 to 20 dB, which voids ota_loop's margins, and any balance error then reached the output
+nearly whole. The whole load is now on ctl (six 2/1 units a side) and the sense capacitors went to 190 fF, for
+22 to 27 dB. Cs is four times the sense capacitor (760 fF), so each refresh removes about 80% of an error.
+
+**Loop gain still short at the hot corners.** ota_loop reads 60.1, 57.9, 60.3 and 53.2 dB at tt, slow_hot, slow_cold and
+fast_hot against the project's 60 dB. The OTA gain falls from 74.6 dB at tt to 68.6 dB at fast_hot, where the
+pair and the cascodes run with 0.17 to 0.18 V of saturation voltage and 0.2 to 0.25 V across them, and the lvt
+loads' and drivers' output conductance rises. Three recorded attempts, each with `signoff sim ... ota_loop
+settling` at the four corners on the schematic: cascodes at L = 0.5 um over standard loads (cascodes in triode
+at fast_hot, 45 to 48 dB there); lvt loads with a 40/0.5 pair (45.9 dB at fast_hot); and the present 40/1 pair
+and cascodes with vcmi at 0.37 vdd (53.2 dB at fast_hot, 57.9 dB at slow_hot). Settling meets its 2 mV at every
+corner all the same, so the static error is not what the row guards against there. Wider first-stage devices for
+less saturation voltage at 125 C, or a gain-boosted cascode, are the next steps.
+
+**Output common mode still 14 mV low at the hot corners.** settling reads -6.0, -13.7, -5.5 and -13.9 mV at tt, slow_hot,
+slow_cold and fast_hot against the project's 10 mV. The steps so far, each at the four corners: the diode
+replica in the bias generator (-12 to -80 mV); the output-stage replica with its gate on cm1 (-28 to -44 mV);
+CA at 200 fF (-13 to -30 mV); the whole load on the CMFB with 190 fF sense capacitors (-5.5 to -13.9 mV). What
+is left comes from the idle and amplify phases leaving the output stage at different balance points while the
+common-mode loop has 22 to 27 dB.
 
 **False start-up time from trapezoidal ringing.** The trapezoidal rule rang on the sensed bias current and gave
 5.1 us at slow_cold. bias_startup uses Gear integration and reads 0.055 us.
@@ -73,8 +138,21 @@ The tail diagnosis was mistaken. A review of the first landing measured single d
 nfet_01v8 at L = 0.15 um leaks 0.19 nA off, a pfet_01v8 175 nA, so the comparator's share lies in the standard
 pfets of its logic that reset holds off with the supply across them. A copy of pd_current with a 0 V sense source
 in each block's supply (`signoff sim` at fast_hot, KLU, 49.8 uA in all) gave 1.16 uA per comparator (31.2 uA for
-all 27), 7.5 and 5.5 uA for the dac_units of mdac1 and mdac2, 0.33 uA for each OTA and 1.5 uA for the bias. Not
-fixed yet; hvt pfets or kit cells in the comparator logic and the dac_units are the next step.
+all 27), 7.5 and 5.5 uA for the dac_units of mdac1 and mdac2, 0.33 uA for each OTA and 1.5 uA for the bias. Every
+pfet of the comparator's clock inverters, output inverters and SR latch, and of the dac_unit's decode, is now
+pfet_01v8_hvt at the same size. The lvt devices left are the comparator's pairs, precharge and gate switches and
+the dac_unit's reference and plate gates, which sit between nodes at nearly one voltage in power-down.
+pd_current now reads 3.86 uA at fast_hot in the full signoff run of 2026-12-21 (49.8 uA before). Two dac_unit devices shared the name XMP_short, which ngspice had taken without a word; the
+plate short is now XMN_plates and XMP_plates.
+
+**The comparator's trip moves with the input pair's common mode.** The flash sees the stage-2 OTA's output
+common mode while the taps sit on the ladder, and the comparator bench held both at 0.9 V. The bench now also
+finds the trip with the input pair 14 mV either side of 0.9 V, the worst output common mode that settling reads
+for the stage OTA, and keeps the worst case. The full signoff run of 2026-12-21 reads 0.27 to 1.09 mV at 0.9 V and 27 to 30 mV in
+the shifted cases at every corner. At k = 7 and -7 the pair on the low tap is nearly off,
+so the trip moves by about twice any common-mode difference between the pairs (0.82 and 0.98 V gave 162 to 165
+mV at every corner). The fix is either a comparator whose pairs get their current from a source, not from their
+gate voltage, or an OTA output common mode held within about 2 mV.
 
 **No model for pfet_01v8_lvt at L = 0.15 um.** ngspice stopped with "could not find a valid modelname". The
 latch pfets use L = 0.35 um.
@@ -85,6 +163,21 @@ the mean of the input and output currents.
 
 **False failure in the comparator bench.** Its check that the output stays high began at the crossing itself
 and read 50%. The window now starts 5 ns after the crossing.
+
+## Layout
+
+**mdac1 is drawn but not yet signed off as extracted.** layout/mdac1.tcl draws mdac1 in Magic with the kit's
+device generators: the Cs and Cf units of both sides in one common-centroid array with a ring of 16 dummies, the
+input pair and the cascodes as common-centroid quads, the loads ABBA, the drivers and CMFB loads interdigitated
+with their replica units at the array ends, and the switches beside their plates (255 by 251 um). Against a copy
+of mdac1's schematic without the ideal wire-load capacitors, the KLayout deck and Magic's full rules find no
+errors and the LVS matches. Three things keep it out of sign-off: the leaf schematics of the sampler and the
+dac_unit, and mdac1 itself, still carry ideal wire-load capacitors, which LVS refuses; the Cf units' own plate
+fringe (9.6 fF from bottom plate to summing node) is a feedback path that ota_loop's injection in Cf does not
+open, so the bench reads 26.5 dB of loop gain on the extraction against 60.2 dB on the schematic at tt (57.0 dB
+with those two capacitors deleted); and the same holds for the parasitics across the CMFB sense capacitors. The
+extraction has no capacitance between the outputs and the summing nodes. The clock feeders first crossed the
+input pair and put 0.5 fF of clock on each summing node; they now come from the lower sampler buses.
 
 ## Conversion control and clock gate
 
