@@ -72,7 +72,9 @@ ngspice runs the KLU solver here (`options = "klu"` under `[spice]`). In this ru
 sharing the eight cores, the benches took these times: sine at tt 23 minutes and at 10 MS/s 19, dc_levels 8 to 9 minutes a run, comparator 8 to 10 minutes
 (three common modes), wakeup 6 minutes, power 4 minutes, settling 1.5 minutes, pd_current 1 minute, and
 ota_loop, bias_startup and sampler under a minute each. The bench part of the run took 36 minutes. `.ci/run` on a clean clone of the committed
-configuration took CI_TIME.
+configuration (commit bd1f16f, empty HOME) took 46 minutes: signoff's spec check 40 minutes, the planted fault
+47 s and the unit tests 5 minutes, with the comparator bench's known-answer runs most of those 5. Its figures
+equal the ones above.
 
 ## Building and testing
 
