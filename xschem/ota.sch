@@ -525,3 +525,10 @@ T {dominant pole of the replica loop} 160 2445 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 2400 0 0 {name=CD model=cap_mim_m3_1 W=16.0 L=16.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 2370 0 1 {name=l248 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 220 2430 0 1 {name=l249 sig_type=std_logic lab=vdd}
+T {2/4 lvt: equalizes the outputs well inside the idle phase} 160 1045 0 0 0.15 0.15 {}
+T {0.5/1 lvt at L 0.35: mid-rail, little charge} 820 1245 0 0 0.15 0.15 {}
+T {same size as the refresh switches} -60 1845 0 0 0.15 0.15 {}
+T {a quarter of MB: about 2.5 uA} 600 2245 0 0 0.15 0.15 {}
+T {about 5 uA tail} 1040 2245 0 0 0.15 0.15 {}
+T {4/1 nfet pair at 0.9 V} 1260 2245 0 0 0.15 0.15 {}
+T {lvt mirror: vcmfb near the MP gates} 1700 2245 0 0 0.15 0.15 {}

@@ -26,12 +26,13 @@ inductors, so ota_loop gives nodesets for the OTAs' inner nodes.
 
 **Output common mode 49 to 67 mV below vcmo at tt.** Once the SC CMFB has settled, the output common-mode
 error equals the difference between the load gate voltage that balances the output stage and vcmfb, whatever
-the loop gain. The replica in the bias generator was one 2.67/1 lvt PMOS diode, while the second-stage load is
-half L = 1 and half L = 2. The replica is now a quarter of one side's load at both lengths (3/1 and 6/2) at a
-quarter of its current, and the settling bench reads -10 mV at tt. At fast_hot it still reads -62 mV
-(`signoff sim ... settling --corner fast_hot`), so a second cause remains, and the outer flash thresholds move
-by about twice any such offset. Putting the whole load on the CMFB was tried and dropped, because ota_loop's DC
-ties then left the common-mode loop with 17 dB at 1 kHz.
+the loop gain. The replica in the bias generator was one 2.67/1 lvt PMOS diode, while the second-stage load was
+half L = 1 and half L = 2. The replica became a quarter of one side's load at both lengths (3/1 and 6/2) at a
+quarter of its current, and the settling bench read -10 mV at tt. At fast_hot it still read -62 mV
+(`signoff sim ... settling --corner fast_hot`), so a second cause remained, and the outer flash thresholds move
+by about twice any such offset. Putting the whole load on the CMFB was tried then and dropped, because
+ota_loop's DC ties left the common-mode loop with 17 dB at 1 kHz. Both replaced by the cascoded OTA's own
+replica (notes below).
 
 **The common-mode loop has only about 23 dB at 1 kHz.** The first stage sets its own common mode through the
 averaging resistors, so the CMFB path has one gain stage. Driving the first-stage NMOS loads instead, as an early
