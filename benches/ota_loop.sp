@@ -1,8 +1,12 @@
-* ota_loop: mdac1 and mdac2 loop gain in the amplifying configuration, Middlebrook injection
+* ota_loop: mdac1 and mdac2 loop gain in the amplifying configuration, two-node current injection
 
 .include $ROOT/spice/mdac2.sp
 .include $ROOT/spice/stage2.sp
 .include $ROOT/spice/flash4.sp
+
+* KLU finds no operating point for this deck at tt and slow_cold with the extracted mdac1, where
+* Sparse does at once, so the deck asks for Sparse. It has no transient, so speed is no concern.
+.option sparse
 
 * supply, reference and ladder taps
 vdd vdd 0 {vdd}
@@ -73,62 +77,51 @@ xflash out2p out2n lo f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
 
 * DC operating point only. The summing nodes and the CMFB control node hold charge and have no
 * DC path in the amplify phase, so each is tied through 1e12 H to the level that the switched
-* circuit leaves on it (vcmi, and the control voltage that puts the output common mode on vcm).
-* The inductors are open above 1 Hz and take no part in the loop gain.
-lsum1p xm1.sump vcmi1 1e12
-lsum1n xm1.sumn vcmi1 1e12
-ectl1 ctl1_dc 0 vol='(v(out1p)+v(out1n))/2 - v(vcm) + v(xm1.xota.vcmfb)'
-lctl1 ctl1_dc xm1.xota.ctl 1e12
+* circuit leaves on it: vcmi less a tenth of the output difference, so that the differential
+* loop is closed at DC as well and a small offset cannot drive the outputs to a rail, and the
+* control voltage that puts the output common mode on vcm. The inductors are open above 1 Hz
+* and take no part in the loop gain.
+* mdac1 is the extracted layout, whose flat netlist names the OTA's nets xota_ctl and so on.
+esum1p sum1p_dc 0 vol='v(vcmi1) + 0.1*(v(out1p) - v(out1n))'
+esum1n sum1n_dc 0 vol='v(vcmi1) - 0.1*(v(out1p) - v(out1n))'
+lsum1p sum1p_dc xm1.sump 1e12
+lsum1n sum1n_dc xm1.sumn 1e12
+ectl1 ctl1_dc 0 vol='(v(out1p)+v(out1n))/2 - v(vcm) + v(xm1.xota_vcmfb)'
+lctl1 ctl1_dc xm1.xota_ctl 1e12
 ectll ctll_dc 0 vol='(v(res2p)+v(res2n))/2 - v(vcm) + v(xload.xmdac.xota.vcmfb)'
 lctll ctll_dc xload.xmdac.xota.ctl 1e12
-lsum2p xm2.sump vcmi2 1e12
-lsum2n xm2.sumn vcmi2 1e12
+esum2p sum2p_dc 0 vol='v(vcmi2) + 0.1*(v(out2p) - v(out2n))'
+esum2n sum2n_dc 0 vol='v(vcmi2) - 0.1*(v(out2p) - v(out2n))'
+lsum2p sum2p_dc xm2.sump 1e12
+lsum2n sum2n_dc xm2.sumn 1e12
 ectl2 ctl2_dc 0 vol='(v(out2p)+v(out2n))/2 - v(vcm) + v(xm2.xota.vcmfb)'
 lctl2 ctl2_dc xm2.xota.ctl 1e12
 
 * Without these guesses the operating point fails and the transient fallback stalls on the inductors.
-.nodeset v(xm1.xota.vcmfb)=0.9 v(xm1.xota.ctl)=0.9 v(xm1.xota.rep)=0.9 v(xm1.xota.cm1)=0.58
-.nodeset v(xm1.xota.x1)=0.58 v(xm1.xota.x2)=0.58 v(xm1.xota.c1)=0.95 v(xm1.xota.c2)=0.95 v(xm1.xota.tail)=1.2
-.nodeset v(xm1.xota.ad)=1.1 v(xm1.xota.atail)=0.2 v(xm1.xota.nb)=0.7
+.nodeset v(xm1.xota_vcmfb)=0.9 v(xm1.xota_ctl)=0.9 v(xm1.xota_rep)=0.9 v(xm1.xota_cm1)=0.58
+.nodeset v(xm1.xota_x1)=0.58 v(xm1.xota_x2)=0.58 v(xm1.xota_c1)=0.95 v(xm1.xota_c2)=0.95 v(xm1.xota_tail)=1.2
+.nodeset v(xm1.xota_ad)=1.1 v(xm1.xota_atail)=0.2 v(xm1.xota_nb)=0.7
 .nodeset v(xm2.xota.vcmfb)=0.9 v(xm2.xota.ctl)=0.9 v(xm2.xota.rep)=0.9 v(xm2.xota.cm1)=0.58
 .nodeset v(xm2.xota.x1)=0.58 v(xm2.xota.x2)=0.58 v(xm2.xota.c1)=0.95 v(xm2.xota.c2)=0.95 v(xm2.xota.tail)=1.2
 .nodeset v(xm2.xota.ad)=1.1 v(xm2.xota.atail)=0.2 v(xm2.xota.nb)=0.7
 .nodeset v(xload.xmdac.xota.vcmfb)=0.9 v(xload.xmdac.xota.ctl)=0.9 v(xload.xmdac.xota.rep)=0.9
 .nodeset v(out1p)=0.9 v(out1n)=0.9 v(out2p)=0.9 v(out2n)=0.9
 
-* Injection. A voltage source in series with a capacitor equals a current V*Y across it, so each
-* loop is broken inside a capacitor of its own path: Cf for the differential loop, the CMFB sense
-* capacitors for the common-mode loop. Replicas of the same kit capacitor give Y at each frequency
-* (vr*: injection, drive switched per run; vm*: admittance measurement, always 1 V).
-* Replica sizes follow the Cf units of each MDAC and the CMFB sense capacitors of the OTA.
-vrf1 rf1 0 dc 0 ac 0
-xrf1 rf1 0 sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
-vmf1 mf1 0 dc 0 ac 1
-xmf1 mf1 0 sky130_fd_pr__cap_mim_m3_1 w=9.81 l=9.81 mf=1 m=1
-vrf2 rf2 0 dc 0 ac 0
-xrf2 rf2 0 sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88 mf=1 m=1
-vmf2 mf2 0 dc 0 ac 1
-xmf2 mf2 0 sky130_fd_pr__cap_mim_m3_1 w=6.88 l=6.88 mf=1 m=1
-vrc rc 0 dc 0 ac 0
-xrc rc 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 mf=1 m=1
-vmc mc 0 dc 0 ac 1
-xmc mc 0 sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 mf=1 m=1
-
-* differential: +V in Cf of the p side, -V on the n side; current +1 A / -1 A at the bottom plates
-ff1p xm1.botfp xm1.sump vrf1 -1
-ff1n xm1.botfn xm1.sumn vrf1 1
-ff2p xm2.botfp xm2.sump vrf2 -1
-ff2n xm2.botfn xm2.sumn vrf2 1
-idm1p 0 xm1.botfp dc 0 ac 0
-idm1n xm1.botfn 0 dc 0 ac 0
-idm2p 0 xm2.botfp dc 0 ac 0
-idm2n xm2.botfn 0 dc 0 ac 0
-
-* common mode: +V in both CMFB sense capacitors; current +1 A into both outputs
-fc1p out1p xm1.xota.ctl vrc -1
-fc1n out1n xm1.xota.ctl vrc -1
-fc2p out2p xm2.xota.ctl vrc -1
-fc2n out2n xm2.xota.ctl vrc -1
+* Injection. Each loop passes through two nodes, the OTA's input and its output for the
+* differential loop, the CMFB control node and the output for the common-mode loop. A current
+* into one node of a pair gives the forward gain to the other, a current into the other gives
+* the return, and T = -forward * return. No branch is cut, so every parasitic path between the
+* two nodes, such as the fringe of the Cf plates in the extracted mdac1, stays in the loop.
+isum1p 0 xm1.sump dc 0 ac 0
+isum1n xm1.sumn 0 dc 0 ac 0
+isum2p 0 xm2.sump dc 0 ac 0
+isum2n xm2.sumn 0 dc 0 ac 0
+iout1p 0 out1p dc 0 ac 0
+iout1n out1n 0 dc 0 ac 0
+iout2p 0 out2p dc 0 ac 0
+iout2n out2n 0 dc 0 ac 0
+ictl1 0 xm1.xota_ctl dc 0 ac 0
+ictl2 0 xm2.xota.ctl dc 0 ac 0
 icm1p 0 out1p dc 0 ac 0
 icm1n 0 out1n dc 0 ac 0
 icm2p 0 out2p dc 0 ac 0
@@ -136,71 +129,57 @@ icm2n 0 out2n dc 0 ac 0
 
 .control
 save v(out1p) v(out1n) v(out2p) v(out2n) v(xm1.sump) v(xm1.sumn) v(xm2.sump) v(xm2.sumn)
-+ v(xm1.botfp) v(xm1.botfn) v(xm2.botfp) v(xm2.botfn) v(xm1.xota.ctl) v(xm2.xota.ctl)
-+ i(vmf1) i(vmf2) i(vmc)
++ v(xm1.xota_ctl) v(xm2.xota.ctl)
 
-* run 1: differential voltage injection
-alter vrf1 acmag=1
-alter vrf2 acmag=1
+* run 1: differential current into the summing nodes
+alter isum1p acmag=1u
+alter isum1n acmag=1u
+alter isum2p acmag=1u
+alter isum2n acmag=1u
 ac dec 20 1k 5g
-alter vrf1 acmag=0
-alter vrf2 acmag=0
+alter isum1p acmag=0
+alter isum1n acmag=0
+alter isum2p acmag=0
+alter isum2n acmag=0
 
-* run 2: differential current injection
-alter idm1p acmag=1
-alter idm1n acmag=1
-alter idm2p acmag=1
-alter idm2n acmag=1
+* run 2: differential current into the outputs
+alter iout1p acmag=1u
+alter iout1n acmag=1u
+alter iout2p acmag=1u
+alter iout2n acmag=1u
 ac dec 20 1k 5g
-alter idm1p acmag=0
-alter idm1n acmag=0
-alter idm2p acmag=0
-alter idm2n acmag=0
+alter iout1p acmag=0
+alter iout1n acmag=0
+alter iout2p acmag=0
+alter iout2n acmag=0
 
-* run 3: common-mode voltage injection
-alter vrc acmag=1
+* run 3: current into the CMFB control nodes
+alter ictl1 acmag=1u
+alter ictl2 acmag=1u
 ac dec 20 1k 5g
-alter vrc acmag=0
+alter ictl1 acmag=0
+alter ictl2 acmag=0
 
-* run 4: common-mode current injection
-alter icm1p acmag=1
-alter icm1n acmag=1
-alter icm2p acmag=1
-alter icm2n acmag=1
+* run 4: common-mode current into the outputs
+alter icm1p acmag=1u
+alter icm1n acmag=1u
+alter icm2p acmag=1u
+alter icm2n acmag=1u
 ac dec 20 1k 5g
 
-* loop gains, per side. Tv = -v(return)/v(forward), Ti = i(return)/i(forward),
-* T = (Tv Ti - 1)/(Tv + Ti + 2)
-let yf1 = -ac4.i(vmf1)
-let yf2 = -ac4.i(vmf2)
-let yc = -ac4.i(vmc)
-
-let vr = (ac1.v(xm1.botfp) - ac1.v(xm1.botfn))/2
-let tv = -vr/(vr + 1)
-let fwd = yf1*((ac2.v(xm1.botfp) - ac2.v(xm1.sump)) - (ac2.v(xm1.botfn) - ac2.v(xm1.sumn)))/2
-let ti = (1 - fwd)/fwd
-let tdm1 = (tv*ti - 1)/(tv + ti + 2)
-
-let vr = (ac1.v(xm2.botfp) - ac1.v(xm2.botfn))/2
-let tv = -vr/(vr + 1)
-let fwd = yf2*((ac2.v(xm2.botfp) - ac2.v(xm2.sump)) - (ac2.v(xm2.botfn) - ac2.v(xm2.sumn)))/2
-let ti = (1 - fwd)/fwd
-let tdm2 = (tv*ti - 1)/(tv + ti + 2)
-
-let vr = (ac3.v(out1p) + ac3.v(out1n))/2
-let tv = -vr/(vr + 1)
-let fwd = yc*((v(out1p) - v(xm1.xota.ctl)) + (v(out1n) - v(xm1.xota.ctl)))/2
-let ti = (1 - fwd)/fwd
-let tcm1 = (tv*ti - 1)/(tv + ti + 2)
-
-let vr = (ac3.v(out2p) + ac3.v(out2n))/2
-let tv = -vr/(vr + 1)
-let fwd = yc*((v(out2p) - v(xm2.xota.ctl)) + (v(out2n) - v(xm2.xota.ctl)))/2
-let ti = (1 - fwd)/fwd
-let tcm2 = (tv*ti - 1)/(tv + ti + 2)
-
-* OTA gain seen at its own pins while the differential loop is open (run 1)
-let aota1 = (ac1.v(out1p) - ac1.v(out1n))/(ac1.v(xm1.sumn) - ac1.v(xm1.sump))
+* forward gains (OTA at its own pins, loaded by the whole network) and returns
+let a1 = (ac1.v(out1p) - ac1.v(out1n))/(ac1.v(xm1.sump) - ac1.v(xm1.sumn))
+let b1 = (ac2.v(xm1.sump) - ac2.v(xm1.sumn))/(ac2.v(out1p) - ac2.v(out1n))
+let a2 = (ac1.v(out2p) - ac1.v(out2n))/(ac1.v(xm2.sump) - ac1.v(xm2.sumn))
+let b2 = (ac2.v(xm2.sump) - ac2.v(xm2.sumn))/(ac2.v(out2p) - ac2.v(out2n))
+let gcm1 = (ac3.v(out1p) + ac3.v(out1n))/(2*ac3.v(xm1.xota_ctl))
+let bcm1 = 2*ac4.v(xm1.xota_ctl)/(ac4.v(out1p) + ac4.v(out1n))
+let gcm2 = (ac3.v(out2p) + ac3.v(out2n))/(2*ac3.v(xm2.xota.ctl))
+let bcm2 = 2*ac4.v(xm2.xota.ctl)/(ac4.v(out2p) + ac4.v(out2n))
+let tdm1 = -a1*b1
+let tdm2 = -a2*b2
+let tcm1 = -gcm1*bcm1
+let tcm2 = -gcm2*bcm2
 
 let tdm1_db = db(tdm1)
 let tdm2_db = db(tdm2)
@@ -210,7 +189,7 @@ let tdm1_ph = 180/pi*cph(tdm1)
 let tdm2_ph = 180/pi*cph(tdm2)
 let tcm1_ph = 180/pi*cph(tcm1)
 let tcm2_ph = 180/pi*cph(tcm2)
-let aota1_db = db(aota1)
+let aota1_db = db(a1)
 
 * each loop must start as negative feedback with gain above 1, or its margin is void
 meas ac g0_dm1 find tdm1_db at=1e3

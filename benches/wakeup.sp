@@ -30,7 +30,8 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
 .include $ROOT/benches/output_load.sp
 
 * CMFB capacitor nodes start at the far rail, so the power-down preset must restore them
-.ic v(xdut.xstage1.xmdac.xota.ctl)=0 v(xdut.xstage1.xmdac.xota.sc1)=0 v(xdut.xstage1.xmdac.xota.sc2)=0
+* (mdac1 is the extracted layout, whose flat netlist names them xota_ctl and so on)
+.ic v(xdut.xstage1.xmdac.xota_ctl)=0 v(xdut.xstage1.xmdac.xota_sc1)=0 v(xdut.xstage1.xmdac.xota_sc2)=0
 .ic v(xdut.xstage2.xmdac.xota.ctl)=0 v(xdut.xstage2.xmdac.xota.sc1)=0 v(xdut.xstage2.xmdac.xota.sc2)=0
 
 .save v(p1) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)

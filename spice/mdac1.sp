@@ -43,12 +43,4 @@ xmfnp botfn pab outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=4 ad=1.16 as=
 * OTA: idle (outputs shorted) in the sampling phase, amplifies in pa
 xota sumn sump outp outn vcmo vcas ibias ps psb pa pab pre preb vdd vss ota
 
-* estimated wire loads: shielded summing-node and output runs. The output-to-summing-node
-* coupling is left to the extracted layout, because a coupling across Cf's injection point
-* is a feedback path that ota_loop cannot open (design notes).
-cwsump sump vss 15f
-cwoutp outp vss 20f
-cwsumn sumn vss 15f
-cwoutn outn vss 20f
-
 .ends mdac1

@@ -52,4 +52,18 @@ cwsumn sumn vss 10f
 cwoutn outn vss 15f
 cxsumn outn sumn 0.2f
 
+* estimated wire loads of the leaf cells, kept here because mdac1 shares the cells and takes
+* its own from the extracted layout: sampler runs (2 fF at the input, 3 fF at the plate) and
+* the dac_unit's plate runs (5 fF). The dac_unit's six gate-drive nets get none here.
+cwinp inp vss 8f
+cwinn inn vss 8f
+cwb0p bot0p vss 8f
+cwb1p bot1p vss 8f
+cwb2p bot2p vss 8f
+cwbfp botfp vss 3f
+cwb0n bot0n vss 8f
+cwb1n bot1n vss 8f
+cwb2n bot2n vss 8f
+cwbfn botfn vss 3f
+
 .ends mdac2

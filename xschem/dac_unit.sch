@@ -394,36 +394,3 @@ C {lab_pin.sym} 1220 710 0 1 {name=l181 sig_type=std_logic lab=cn}
 C {lab_pin.sym} 1220 770 0 1 {name=l182 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1220 740 0 1 {name=l183 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 740 0 0 {name=l184 sig_type=std_logic lab=shortb}
-T {wire loads} 1500 560 0 0 0.3 0.3 {}
-C {capa.sym} 1500 700 0 0 {name=C1 m=1 value=5f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1500 670 0 1 {name=l185 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1500 730 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1530 690 0 0 0.15 0.15 {}
-C {capa.sym} 1700 700 0 0 {name=C2 m=1 value=5f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1700 670 0 1 {name=l187 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1700 730 0 1 {name=l188 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1730 690 0 0 0.15 0.15 {}
-C {capa.sym} 1500 900 0 0 {name=C3 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1500 870 0 1 {name=l189 sig_type=std_logic lab=plus}
-C {lab_pin.sym} 1500 930 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1530 890 0 0 0.15 0.15 {}
-C {capa.sym} 1700 900 0 0 {name=C4 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1700 870 0 1 {name=l191 sig_type=std_logic lab=plusb}
-C {lab_pin.sym} 1700 930 0 1 {name=l192 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1730 890 0 0 0.15 0.15 {}
-C {capa.sym} 1900 900 0 0 {name=C5 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 1900 870 0 1 {name=l193 sig_type=std_logic lab=minus}
-C {lab_pin.sym} 1900 930 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1930 890 0 0 0.15 0.15 {}
-C {capa.sym} 2100 900 0 0 {name=C6 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2100 870 0 1 {name=l195 sig_type=std_logic lab=minusb}
-C {lab_pin.sym} 2100 930 0 1 {name=l196 sig_type=std_logic lab=vss}
-T {wire-load estimate} 2130 890 0 0 0.15 0.15 {}
-C {capa.sym} 2300 900 0 0 {name=C7 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2300 870 0 1 {name=l197 sig_type=std_logic lab=short}
-C {lab_pin.sym} 2300 930 0 1 {name=l198 sig_type=std_logic lab=vss}
-T {wire-load estimate} 2330 890 0 0 0.15 0.15 {}
-C {capa.sym} 2500 900 0 0 {name=C8 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 2500 870 0 1 {name=l199 sig_type=std_logic lab=shortb}
-C {lab_pin.sym} 2500 930 0 1 {name=l200 sig_type=std_logic lab=vss}
-T {wire-load estimate} 2530 890 0 0 0.15 0.15 {}

@@ -28,11 +28,3 @@ C {lab_pin.sym} 20 -70 0 1 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -100 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l8 sig_type=std_logic lab=clkb}
 T {W 100 (20 x 5 um) L 0.35: carries the upper half of the range at ss, 1.71 V} 70 -120 0 0 0.15 0.15 {}
-C {capa.sym} 400 0 0 0 {name=C1 m=1 value=3f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 400 -30 0 1 {name=l9 sig_type=std_logic lab=out}
-C {lab_pin.sym} 400 30 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {wire-load estimate} 430 -10 0 0 0.15 0.15 {}
-C {capa.sym} 400 150 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire-load estimate"}
-C {lab_pin.sym} 400 120 0 1 {name=l11 sig_type=std_logic lab=in}
-C {lab_pin.sym} 400 180 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {wire-load estimate} 430 140 0 0 0.15 0.15 {}

@@ -167,18 +167,46 @@ and read 50%. The window now starts 5 ns after the crossing.
 
 ## Layout
 
-**mdac1 is drawn but not yet signed off as extracted.** layout/mdac1.tcl draws mdac1 in Magic with the kit's
-device generators: the Cs and Cf units of both sides in one common-centroid array with a ring of 16 dummies, the
-input pair and the cascodes as common-centroid quads, the loads ABBA, the drivers and CMFB loads interdigitated
-with their replica units at the array ends, and the switches beside their plates (255 by 251 um). Against a copy
-of mdac1's schematic without the ideal wire-load capacitors, the KLayout deck and Magic's full rules find no
-errors and the LVS matches. Three things keep it out of sign-off: the leaf schematics of the sampler and the
-dac_unit, and mdac1 itself, still carry ideal wire-load capacitors, which LVS refuses; the Cf units' own plate
-fringe (9.6 fF from bottom plate to summing node) is a feedback path that ota_loop's injection in Cf does not
-open, so the bench reads 26.5 dB of loop gain on the extraction against 60.2 dB on the schematic at tt (57.0 dB
-with those two capacitors deleted); and the same holds for the parasitics across the CMFB sense capacitors. The
-extraction has no capacitance between the outputs and the summing nodes. The clock feeders first crossed the
-input pair and put 0.5 fF of clock on each summing node; they now come from the lower sampler buses.
+**mdac1 as drawn.** layout/mdac1.tcl draws mdac1 in Magic with the kit's device generators: the Cs and Cf units
+of both sides in one common-centroid array with a ring of 16 dummies, the input pair and the cascodes as
+common-centroid quads, the loads ABBA, the drivers and CMFB loads interdigitated with their replica units at the
+array ends, and the switches beside their plates (255 by 251 um). signoff/mdac1.toml checks it against spice/mdac1.sp
+and the leaf schematics: zero DRC errors in the KLayout deck and Magic's full rules, and an LVS match
+(`signoff run signoff/mdac1.toml`, 2026-12-21, SIGNOFF PASS). signoff/nailpipe.toml gives mdac1 its layout, so
+every bench that contains stage 1 simulates the extracted netlist. The clock feeders first crossed the input pair
+and put 0.5 fF of clock on each summing node; they now come from the lower sampler buses.
+
+**Ideal wire loads blocked LVS.** The sampler and dac_unit schematics and mdac1.sp carried ideal capacitors as
+wire-load estimates, which LVS refuses. They left the leaf cells. mdac2, which stays a schematic, now carries the
+sampler and plate estimates at its own level (8 fF on each Cs plate, 3 fF on each Cf plate, 8 fF on each input).
+The dac_unit's six gate-drive nets get no estimate in mdac2, because the cell is shared with the drawn mdac1.
+
+**ota_loop could not open the extracted Cf.** The first loop bench broke each loop inside a capacitor (Cf for the
+differential loop, the CMFB sense capacitors for the common-mode loop) by a voltage and current injection through
+controlled sources. The extraction puts 9.6 fF of plate fringe from each unit's bottom plate to its summing node,
+which lies beside Cf and is not broken, so the bench read 26.5 dB of loop gain at tt against 60.2 dB on the
+schematic. The bench now injects a current into each of the two nodes that a loop passes through (the summing node
+and the output, or ctl and the output), takes the forward gain from one run and the return from the other, and
+forms T = -forward x return. No branch is cut, so every parasitic path between the two nodes stays in the loop. On
+the schematic at tt both methods agree: pm_dm 70.1 against 70.6 deg, pm_cm 100.3 against 101.8 deg and loop gain
+60.2 against 60.1 dB. tests/test_ota_loop_bench.py checks the new one on linear stand-in MDACs with a known
+two-pole loop (7 cases).
+
+**KLU found no operating point on the extraction.** With the extracted mdac1 the loop bench's operating point
+failed at tt and slow_cold (gmin and source stepping both failed) and the transient fallback ended in a state with
+one output at ground, so the margins read as void. Sparse 1.3 converged at once on the same deck, so ota_loop asks
+for Sparse. Its DC ties on the summing nodes now also close the differential loop (vcmi less a tenth of the output
+difference), so that a small offset cannot drive an output to a rail.
+
+**The extraction slowed the common-mode loop.** On the extracted mdac1 the loop bench reads pm_dm 67.2, 70.1,
+67.3 and 66.7 deg, pm_cm 100.1 to 101.9 deg and a loop gain of 59.4, 57.2, 59.6 and 52.3 dB at tt, slow_hot,
+slow_cold and fast_hot (signoff/mdac1.toml run of 2026-12-21). settling stays within 0.16 to 0.90 mV, but the
+stage-1 output common mode when stage 2 takes the residue moved from 6.0 to 11.9 mV at tt and from 13.9 to 19.6 mV
+at fast_hot. In the settling bench at tt the common mode steps by about -50 mV when amplification starts, reaches
+-63 mV at 20 ns and decays with about 55 ns, so at 94 ns it is still -12 mV. The extracted common-mode loop crosses
+over at 4.1 MHz against 5.0 MHz on the schematic. Removing the extracted coupling from every clock line to the CMFB
+nodes, or from ctl to the outputs, changed the error by under 1.3 mV, so the slower loop and the step, not a
+coupled clock, make most of it. Not fixed yet.
 
 ## Conversion control and clock gate
 
