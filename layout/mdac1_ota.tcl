@@ -252,11 +252,19 @@ proc ota::route {ch_y stubs pool_right pool_any height} {
         set y2 [tcl::mathfunc::max {*}$ys]
         set pool $pool_any
         if {$y1 < $ota::cap_y2 && $y2 > $ota::cap_y1} {set pool $pool_right}
+        # clock columns keep 3 um from the CMFB and first-stage columns, whose nets float
+        set quiet {ctl vcmfb sc1 sc2 sp1 sp2 x1 x2 cm1 rep}
+        set noisy {p1 p1b p2 p2b pd pdb}
         set found {}
         foreach x $pool {
             set free 1
             foreach b $blocked {
                 if {abs($b - $x) < 0.95} {set free 0; break}
+            }
+            dict for {other x_other} $cols {
+                if {(($net in $noisy) && ($other in $quiet)) || (($net in $quiet) && ($other in $noisy))} {
+                    if {abs($x_other - $x) < 3.0} {set free 0; break}
+                }
             }
             if {$free} {set found $x; break}
         }
@@ -291,7 +299,15 @@ proc ota::route {ch_y stubs pool_right pool_any height} {
                 lappend xs [dict get $cols $net]
                 via3 [dict get $cols $net] $y
             }
-            hwire m3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.38
+            # a track whose pads sit close together still needs the metal3 minimum area
+            set x_lo [tcl::mathfunc::min {*}$xs]
+            set x_hi [tcl::mathfunc::max {*}$xs]
+            if {$x_hi - $x_lo < 0.7} {
+                set x_mid [expr {($x_lo + $x_hi) / 2.0}]
+                set x_lo [expr {$x_mid - 0.35}]
+                set x_hi [expr {$x_mid + 0.35}]
+            }
+            hwire m3 $y $x_lo $x_hi 0.38
         }
     }
 
@@ -403,7 +419,7 @@ proc ota_cell {stubs} {
     foreach unit {a b b a a b b a a b b a} {
         lappend row1 [expr {$unit eq "a" ? $md1 : $md2}]
     }
-    lappend row1 [list SXn $lvt_n 1 0.15 1 {x1 p1 x2 vss}] [list SOn $lvt_n 2 0.35 1 {outp p1 outn vss}]
+    lappend row1 [list SXn $lvt_n 1 0.15 1 {x1 p2b x2 vss}] [list SOn $lvt_n 2 0.35 1 {outp p2b outn vss}]
     set switches {
         SA1 sp1 p1 outp   SA2 sp2 p1 outn   SB1 sc1 p1 ctl   SB2 sc2 p1 ctl
         SC1 sp1 p2 vcmo   SC2 sp2 p2 vcmo   SD1 sc1 p2 vcmfb SD2 sc2 p2 vcmfb
@@ -417,7 +433,7 @@ proc ota_cell {stubs} {
     foreach unit {a b b a a b b a a b b a} {
         lappend row2 [expr {$unit eq "a" ? $mp1 : $mp2}]
     }
-    lappend row2 [list SOp $lvt_p 4 0.35 1 {outp p1b outn vdd}]
+    lappend row2 [list SOp $lvt_p 4 0.35 1 {outp p2 outn vdd}]
     foreach {name a gate b} $switches {
         set gateb [dict get {p1 p1b p2 p2b pd pdb} $gate]
         lappend row1 [list ${name}n $lvt_n 0.5 0.35 1 [list $a $gate $b vss]]
@@ -426,14 +442,14 @@ proc ota_cell {stubs} {
 
     set pitch $ota::pitch
     set ch0 0.6
-    set y1 [expr {$ch0 + 17 * $pitch + 1.2 + 3.9}]
+    set y1 [expr {$ch0 + 18 * $pitch + 1.2 + 3.9}]
     ota::row fet $row1 $x0 $y1 -1 0
     set y2 [expr {$y1 + 3.9 + 1.5 + 3.15}]
     ota::row fet $row2 $x0 $y2 1 2
     set ch2 [expr {$y2 + 3.15 + 1.2}]
 
     # capacitors over their own channel
-    set ch6 [expr {$ch2 + 14 * $pitch + 0.5}]
+    set ch6 [expr {$ch2 + 15 * $pitch + 0.5}]
     set cap_y [expr {$ch6 + 9 * $pitch + 1.2}]
     ota::row cap {
         {CS1 19.6 sp1 sc1} {CM1 9.8 outp ctl} {CC1 16 outp z1}

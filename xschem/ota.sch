@@ -159,14 +159,14 @@ C {lab_pin.sym} 440 830 0 1 {name=l66 sig_type=std_logic lab=z1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 800 0 0 {name=CC2 model=cap_mim_m3_1 W=16.0 L=16.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 660 770 0 1 {name=l67 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 660 830 0 1 {name=l68 sig_type=std_logic lab=z2}
-T {idle phase: outputs and first stage shorted} -100 910 0 0 0.3 0.3 {}
+T {outputs and first stage shorted except in the amplify phase} -100 910 0 0 0.3 0.3 {}
 T {x1 to x2, or the first stage rails} -60 1045 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=SXn L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l69 sig_type=std_logic lab=x1}
-C {lab_pin.sym} -20 1000 0 0 {name=l70 sig_type=std_logic lab=p1}
+C {lab_pin.sym} -20 1000 0 0 {name=l70 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 20 1030 0 1 {name=l71 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 20 1000 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 1000 0 0 {name=SOn L=0.35 W=2.0 nf=1 mult=1
@@ -174,7 +174,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 240 970 0 1 {name=l73 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 200 1000 0 0 {name=l74 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 200 1000 0 0 {name=l74 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 240 1030 0 1 {name=l75 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 240 1000 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 1000 0 0 {name=SOp L=0.35 W=4.0 nf=1 mult=1
@@ -182,7 +182,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 970 0 1 {name=l77 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 420 1000 0 0 {name=l78 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 420 1000 0 0 {name=l78 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 460 1030 0 1 {name=l79 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {switched-capacitor CMFB} -100 1110 0 0 0.3 0.3 {}

@@ -206,7 +206,19 @@ at fast_hot. In the settling bench at tt the common mode steps by about -50 mV w
 -63 mV at 20 ns and decays with about 55 ns, so at 94 ns it is still -12 mV. The extracted common-mode loop crosses
 over at 4.1 MHz against 5.0 MHz on the schematic. Removing the extracted coupling from every clock line to the CMFB
 nodes, or from ctl to the outputs, changed the error by under 1.3 mV, so the slower loop and the step, not a
-coupled clock, make most of it. Not fixed yet.
+coupled clock, make most of it.
+
+**The OTA ran open in the non-overlap gap.** The output short and the x1-to-x2 short opened with the sampling
+phase, so for the 5 ns before amplification the OTA ran open loop, while the opening samplers kicked the floating
+summing nodes about 250 mV apart. It slewed in the gap, and its output common mode had fallen by 47 mV before
+amplification began. Both shorts now open with the amplify phase itself (gates on p2b and p2), so the OTA waits
+shorted through the gap. Moving their gate nets put a p2 column beside ctl in the drawn OTA (2 fF from pa to ctl,
+a kick that stays on ctl for the whole amplify phase), so the OTA's column router now keeps clock columns 3 um from
+the CMFB and first-stage columns. On the extracted mdac1 the stage-1 output common mode now reads 8.1, 16.8, 7.7
+and 17.0 mV at tt, slow_hot, slow_cold and fast_hot, against 11.9, 20.2, 11.6 and 19.6 before (signoff sim
+settling, 2026-12-21). What is left is the common-mode pull of the class-A output stage while it slews, which the
+4 MHz common-mode loop removes with a time constant of about 40 ns. A faster common-mode loop needs larger sense
+capacitors or a larger output stage, and neither fits the drawn OTA's capacitor row or device rows as they are.
 
 ## Conversion control and clock gate
 
