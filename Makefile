@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := sampler ota comparator ladder bias dac_unit clock_gate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists sim test clean
+.PHONY: all netlists sim test clean crossings
 
 all: netlists cosim synth layout
 
@@ -21,6 +21,18 @@ build/xschem/%.spice: xschem/%.sch
 # whole ADC at typical, printing its codes and SNDR
 sim: all
 	signoff sim signoff/nailpipe.toml sine --corner tt
+
+# each block's shortest bench at the six corner crossings outside CI (about an hour on two cores)
+CROSSINGS := fast_low_hot,fast_low_cold,ss_passive_low_hot,ss_passive_low_cold,ff_passive_high_hot,ff_passive_high_cold
+# A missed row does not stop the sweep, so every bench runs; the target fails at the end.
+crossings: all
+	status=0; \
+	for bench in sampler ota_loop settling bias_startup comparator; do \
+		signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
+	done; \
+	signoff sim signoff/crossings/crossings.toml pd_current --corner fast_low_hot,ss_passive_low_hot,ff_passive_high_hot \
+		-j 2 --out build/crossings/pd_current || status=1; \
+	exit $$status
 
 # signoff on each configuration, then the logic testbenches and the unit tests
 test: all
