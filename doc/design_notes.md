@@ -97,15 +97,20 @@ loads' and drivers' output conductance rises. Three recorded attempts, each with
 settling` at the four corners on the schematic: cascodes at L = 0.5 um over standard loads (cascodes in triode
 at fast_hot, 45 to 48 dB there); lvt loads with a 40/0.5 pair (45.9 dB at fast_hot); and the present 40/1 pair
 and cascodes with vcmi at 0.37 vdd (53.2 dB at fast_hot, 57.9 dB at slow_hot). Settling meets its 2 mV at every
-corner all the same, so the static error is not what the row guards against there. Wider first-stage devices for
-less saturation voltage at 125 C, or a gain-boosted cascode, are the next steps.
+corner all the same, so the static error is not what the row guards against there. A fourth attempt moved the
+cascode gate (extracted mdac1, `signoff sim signoff/nailpipe.toml ota_loop --corner tt,fast_hot` on 2026-12-21):
+vcas at 0.18, 0.20, 0.26 and 0.28 vdd gave 50.5, 51.3, 52.2 and 51.4 dB at fast_hot against 52.3 dB at 0.23 vdd,
+and less at tt for the higher settings, so the pair's headroom is not what limits the gain. Wider first-stage
+devices for less saturation voltage at 125 C, or a gain-boosted cascode, are the next steps. At the crossing of
+fast transistors, 1.71 V and 125 C the loop gain is 45.8 dB and settling misses its 2 mV (corner crossings below).
 
-**Output common mode still 14 mV low at the hot corners.** settling reads -6.0, -13.7, -5.5 and -13.9 mV at tt, slow_hot,
-slow_cold and fast_hot against the project's 10 mV. The steps so far, each at the four corners: the diode
+**Output common mode still 14 mV low at the hot corners.** settling read -6.0, -13.7, -5.5 and -13.9 mV at tt, slow_hot,
+slow_cold and fast_hot on the schematic against the project's 10 mV (the extracted figures and a fifth step are
+under Layout). The steps so far, each at the four corners: the diode
 replica in the bias generator (-12 to -80 mV); the output-stage replica with its gate on cm1 (-28 to -44 mV);
 CA at 200 fF (-13 to -30 mV); the whole load on the CMFB with 190 fF sense capacitors (-5.5 to -13.9 mV). What
-is left comes from the idle and amplify phases leaving the output stage at different balance points while the
-common-mode loop has 22 to 27 dB.
+was left seemed to come from the idle and amplify phases leaving the output stage at different balance points.
+The extracted runs later showed a dynamic error instead (Layout).
 
 **False start-up time from trapezoidal ringing.** The trapezoidal rule rang on the sensed bias current and gave
 5.1 us at slow_cold. bias_startup uses Gear integration and reads 0.055 us.
