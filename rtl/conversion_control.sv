@@ -3,14 +3,16 @@
 // Each comparator group holds its decision only until it latches again, so we count the ones of the stage-1 code
 // on p1 rising, of the stage-2 code on p1 falling and of the flash code on the next p1 rising, where the weighted
 // sum goes into dout two cycles after the sample. In power-down a kit clock-gate cell stops the clock of
-// everything but the pd synchroniser. After release a wake-up count enables the phases, holds the CMFB preset for
-// the first enabled cycle and raises valid with the first code of a sample taken with the pipeline settled.
+// everything but the pd synchroniser. After release the phases start once the bias is up, the CMFB preset ends on
+// that same edge, and valid rises with the code of the first sample taken after the CMFB has refreshed.
 
 `timescale 1ns / 1ps
 
 module conversion_control #(
     // en rises WAKE_CYCLES + 1 to WAKE_CYCLES + 2 periods after pd is released
-    parameter int WAKE_CYCLES = 4
+    parameter int WAKE_CYCLES = 1,
+    // enabled cycles before the first sample flagged valid
+    parameter int REFRESH_CYCLES = 2
 ) (
     input  logic        p1,
     input  logic        pd,
@@ -55,11 +57,13 @@ module conversion_control #(
   );
 
   // wake-up sequence
-  // en, pre and valid change on gated p1 rising edges only. At that edge s1 and s1e start late by a clock-to-output
+  // en and valid change on gated p1 rising edges only. At that edge s1 and s1e start late by a clock-to-output
   // delay but end on time, c2 starts late inside its own high window, and no gated phase gets a runt pulse. On p1
   // falling, c2 would be cut to a 5 ns runt.
-  localparam int LAST_COUNT = WAKE_CYCLES + 2;
-  localparam int COUNT_BITS = $clog2(LAST_COUNT + 1);
+  // The CMFB preset ends on the edge that starts the phases. Held into an amplify phase, it let the OTA charge the
+  // sense capacitors to outputs far from vcmo, because the output preset switches are small.
+  localparam int VALID_COUNT = WAKE_CYCLES + REFRESH_CYCLES + 1;
+  localparam int COUNT_BITS = $clog2(VALID_COUNT + 1);
 
   logic [COUNT_BITS-1:0] wake_count;
 
@@ -67,14 +71,14 @@ module conversion_control #(
     if (sleep) begin
       wake_count <= '0;
       en         <= 1'b0;
-      pre        <= 1'b1;
       valid      <= 1'b0;
     end else begin
-      if (wake_count != COUNT_BITS'(LAST_COUNT)) wake_count <= wake_count + 1'b1;
+      if (wake_count != COUNT_BITS'(VALID_COUNT)) wake_count <= wake_count + 1'b1;
       en    <= wake_count >= COUNT_BITS'(WAKE_CYCLES - 1);
-      pre   <= wake_count <  COUNT_BITS'(WAKE_CYCLES);
-      valid <= wake_count >= COUNT_BITS'(WAKE_CYCLES + 2);
+      valid <= wake_count >= COUNT_BITS'(VALID_COUNT);
     end
+
+  assign pre = ~en;
 
   // stage-2 count on p1 falling
   logic [2:0] stage2_count;

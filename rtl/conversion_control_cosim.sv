@@ -3,7 +3,8 @@
 `timescale 1ns / 1ps
 
 module conversion_control_cosim #(
-    parameter int WAKE_CYCLES = 4
+    parameter int WAKE_CYCLES = 1,
+    parameter int REFRESH_CYCLES = 2
 ) (
     input  logic [29:0] inputs,
     output logic [10:0] outputs
@@ -29,7 +30,7 @@ module conversion_control_cosim #(
     assign outputs[8 - i] = dout[i];
   end
 
-  conversion_control #(.WAKE_CYCLES(WAKE_CYCLES)) control (
+  conversion_control #(.WAKE_CYCLES(WAKE_CYCLES), .REFRESH_CYCLES(REFRESH_CYCLES)) control (
       .p1   (inputs[29]),
       .pd   (inputs[28]),
       .rst_n(inputs[27]),

@@ -5,8 +5,9 @@
 module conversion_control_tb;
 
   localparam real PERIOD = 200.0;
-  localparam int WAKE_CYCLES = 4;
-  localparam real WAKE_MIN_NS = 1000.0;
+  localparam int WAKE_CYCLES = 1;
+  localparam int REFRESH_CYCLES = 2;
+  localparam real WAKE_MIN_NS = 400.0;
   localparam int DEPTH = 4096;
 
   // Model voltages are integers with Vref = 2048, so thresholds k Vref/8 sit at multiples of 256. Stage
@@ -27,7 +28,7 @@ module conversion_control_tb;
 `ifdef GATE_LEVEL
   conversion_control dut (
 `else
-  conversion_control #(.WAKE_CYCLES(WAKE_CYCLES)) dut (
+  conversion_control #(.WAKE_CYCLES(WAKE_CYCLES), .REFRESH_CYCLES(REFRESH_CYCLES)) dut (
 `endif
       .p1(p1), .pd(pd), .rst_n(rst_n), .ta(ta), .tb(tb), .tf(tf),
       .en(en), .pre(pre), .dout(dout), .valid(valid)
@@ -82,7 +83,9 @@ module conversion_control_tb;
 
   // disturbance tracking
   // A cycle counts as enabled when en is high and pre low just after its p1 edge and neither has changed since.
+  // Its code is due with valid high once REFRESH_CYCLES enabled cycles have passed before it.
   real last_disturb = 0.0;
+  real en_rise = -1.0;
 
   always @(negedge en or posedge pre) last_disturb = $realtime;
 
@@ -140,7 +143,7 @@ module conversion_control_tb;
       p1 = 1;
       p1e = 1;
       #1;
-      cycle_enabled[k] = clean_since($realtime);
+      cycle_enabled[k] = clean_since($realtime) && $realtime - en_rise > (REFRESH_CYCLES - 0.5) * PERIOD;
       check_output(cycle - 2);
       #93;
 
@@ -190,7 +193,7 @@ module conversion_control_tb;
   logic sleep;
   assign sleep = pd | ~rst_n;
 
-  real release_time = -1.0, en_due = -1.0, en_rise = -1.0;
+  real release_time = -1.0, en_due = -1.0;
   bit  wake_pending = 0;
 
   always @(negedge sleep) begin
@@ -216,12 +219,17 @@ module conversion_control_tb;
     wake_pending = 0;
   end
 
-  always @(negedge pre)
-    check($realtime - en_rise - PERIOD >= 0.0 && $realtime - en_rise - PERIOD < 1.0,
-          $sformatf("pre fell %0.1f ns after en", $realtime - en_rise));
+  // pre and en may change in either order within one time step, so pre is checked a little later
+  always @(negedge pre) begin
+    #0.5;
+    check(en === 1'b1 && $realtime - en_rise < 1.0,
+          $sformatf("pre fell %0.1f ns after en", $realtime - 0.5 - en_rise));
+  end
 
+  // en and valid come from flops of one edge, so their difference can round to just under whole periods
   always @(posedge valid)
-    check($realtime - en_rise - 3 * PERIOD >= 0.0 && $realtime - en_rise - 3 * PERIOD < 1.0,
+    check($realtime - en_rise - (REFRESH_CYCLES + 2) * PERIOD > -0.5
+          && $realtime - en_rise - (REFRESH_CYCLES + 2) * PERIOD < 1.0,
           $sformatf("valid rose %0.1f ns after en", $realtime - en_rise));
 
   // gated clock must stay low from the first p1 fall in power-down to one period after the synchroniser

@@ -315,7 +315,22 @@ the wakeup bench is the one that judges the first codes. The output common mode 
 fast_hot lies about 60 mV from the preset level, and each refresh halves the difference, which fits a first code
 that is off and codes that settle over a few cycles.
 
-**Codes drift after a short power-down pulse.** In the wakeup bench at tt the first wake-up gives the settled
-code 205 at once, but after a 180 ns pd pulse the first codes flagged valid are 200, 202, 203 and 204 before
-205. Two of them lie more than 1 LSB off, so the second wake-up reads 2.01 us. The drift halves about every
-cycle, which points at a switched-capacitor node that the pulse leaves at a wrong charge. Not traced yet.
+**A short power-down pulse left the CMFB preset at the wrong level.** After the 180 ns pd pulse of the wakeup
+bench, the first code flagged valid at slow_cold read 208 against a settled 205. The phases stayed stopped for
+four cycles after the synchroniser, so the stage-1 OTA ran open loop on what the pulse had left on its floating
+summing nodes. Its first stage railed (x1 at 1.23 V, x2 at 0.03 V), cm1 rose by 20 mV, and the replica pulled
+vcmfb to 0.713 V against 0.770 V in conversion. The preset copied that level onto ctl and the Cs. The preset was
+also held through the first enabled cycle, and in its amplify phase the OTA drove its output common mode to 1.03 V
+past the small output preset switches, so the sense capacitors held 0.26 V instead of about 0.13 V. When the first
+valid sample was amplified, the stage-1 output common mode was still 58 mV high, the stage-2 comparator at +5/8
+Vref tripped on a 0.21 V input, and the residue of -0.65 V fell outside the flash range. The bias and the ladder
+taps had settled by then, and vcmi was within 25 mV. The preset now ends on the edge that starts the phases, and
+the phases start on the first edge of the gated clock, 0.4 to 0.6 us after release (the bias starts within 0.4 us
+at every corner). valid rises with the third enabled sample, after three idle phases have each removed 67 to 87%
+of the CMFB error. wakeup now reads 1.37 us at every corner with no bad valid codes (`signoff sim
+signoff/nailpipe.toml wakeup` on the schematic at commit e4193a8 and with the extracted mdac1 at c631d66, against
+1.77 to 1.81 us before). After a long power-down the first valid code still reads 204 against 205 at slow_hot and
+slow_cold, inside 1 LSB with nothing to spare. There the OTA sits biased with its phases stopped until the gated
+clock starts, with its outputs near 0.25 V and x near 0.68 V. Its first-stage common mode then relaxes through the
+1.2 MOhm averaging resistors, about halving each cycle, so the stage-1 output common mode is still 30 mV low at
+that sample.
