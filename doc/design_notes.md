@@ -160,6 +160,22 @@ so the trip moves by about twice any common-mode difference between the pairs (0
 mV at every corner). The fix is either a comparator whose pairs get their current from a source, not from their
 gate voltage, or an OTA output common mode held within about 2 mV.
 
+**A switched-capacitor flash comparator, first attempt.** The usual cure in pipeline sub-ADCs is to let the
+comparator see only a difference of voltages. A prototype built as plain SPICE cells outside the project (not in
+the repository, and not run through signoff) puts four 50 fF MIM capacitors on a 2-input StrongARM with a W 8,
+L 0.5 pair. While c1 is low both gates sit on tap 8 and gate A's capacitors track inn and refp, gate B's inp and
+refn. When c1 rises the gates float, and two transmission gates short the A residue plate to the B tap plate and
+the A tap plate to the B residue plate, so the gate difference is proportional to (inp - inn) - (refp - refn) and
+the common-mode terms cancel. In a staircase deck at tt with two comparators on taps 15 and 1 of the ladder cell
+it read -0.55, -0.35 and -0.15 mV with the input pair at 0.9, 0.886 and 0.914 V. At slow_cold the shorts had not
+settled when the tail fired (+1.7 and -3.3 mV with 0.84 um pfets in the shorts, +0.2 and -1.8 mV with 2.5 um).
+Four things stop it from replacing the flash comparator yet: with mismatch at tt, 10 of 12 comparators over six
+seeds lay within 0.4 to 9.8 mV and two did not trip within 15 mV, which is not explained; the shared clock
+generator made fire about 2 ns late once the other thirteen comparators loaded its lines; the comparator bench
+rewritten for the new cells stalled under KLU with 'timestep too small' at 135 ns while Sparse finished; and it
+loads each residue line with about 0.8 pF against about 0.5 pF today (estimates). comparator_threshold stays
+open with the present cell.
+
 **No model for pfet_01v8_lvt at L = 0.15 um.** ngspice stopped with "could not find a valid modelname". The
 latch pfets use L = 0.35 um.
 
