@@ -1,27 +1,8 @@
 """Known-answer runs of the comparator bench's threshold search on a stand-in comparator."""
 
-import os
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(os.environ.get("BENCH_ROOT", Path(__file__).resolve().parents[1]))
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
-
-
-def run_deck(folder, deck, cells):
-    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
-    text = f"* {deck} on stand-in cells\n.lib {KIT} tt\n.param vdd=1.8\n.temp 27\n{cells}\n{body}"
-    path = Path(folder).resolve() / "run.sp"
-    path.write_text(text)
-    (path.parent / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            timeout=1200)
-    (Path(folder) / "run.log").write_text(result.stdout + result.stderr)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+from standin import ROOT, run_deck
 
 
 def clocked_comparator(offset_mid, offset_low, offset_high):

@@ -1,16 +1,10 @@
 """Known-answer runs of the loop-gain measurement in benches/ota_loop.sp, on linear stand-in MDACs."""
 
 import math
-import os
-import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+from standin import run_deck
 
 MDAC_PORTS = ("inp inn outp outn ps psb pse pseb pa pab hi0 lo0 hi1 lo1 hi2 lo2 "
               "vrefp vrefn vcmi vcmo vcas ibias pre preb vdd vss")
@@ -88,15 +82,8 @@ cinn inn 0 100f
 
 
 def run_loop_deck(folder, mdac1, mdac2):
-    """Run the loop deck on the kit's tt models with stand-ins for every block it builds."""
-    body = (ROOT / "benches" / "ota_loop.sp").read_text().split("\n", 1)[1]
-    body = "\n".join(line for line in body.split("\n") if not line.startswith(".include"))
-    text = f"* ota_loop on stand-in blocks\n.lib {KIT} tt\n.param vdd=1.8\n.temp 27\n{mdac1}{mdac2}{OTHERS}{body}"
-    path = Path(folder) / "run.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+    """Run the loop deck with stand-ins for every block it builds."""
+    return run_deck(folder, "ota_loop.sp", mdac1 + mdac2 + OTHERS, drop_includes=True)
 
 
 def two_pole_margin(c_out):

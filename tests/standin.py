@@ -1,0 +1,25 @@
+"""Runs a bench deck on the kit's tt models with stand-in cells in place of the project's blocks."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(os.environ.get("BENCH_ROOT", Path(__file__).resolve().parents[1]))
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def run_deck(folder, deck, cells, drop_includes=False):
+    """Return the figures that the deck prints; drop_includes leaves out its .include lines."""
+    body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
+    if drop_includes:
+        body = "\n".join(line for line in body.split("\n") if not line.startswith(".include"))
+    text = f"* {deck} on stand-in cells\n.lib {KIT} tt\n.param vdd=1.8\n.temp 27\n{cells}\n{body}"
+    path = Path(folder).resolve() / "run.sp"
+    path.write_text(text)
+    (path.parent / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                            timeout=1200)
+    (path.parent / "run.log").write_text(result.stdout + result.stderr)
+    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
