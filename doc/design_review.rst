@@ -121,28 +121,36 @@ so.
        feedback factor turned out to be the bench: the 0.2 fF output-to-summing-node estimate was a second
        feedback path that the injection in Cf left closed (design notes). The target is a project row on the
        loop gain, at least 60 dB.
-     - ota_loop (row ota_loop_gain) and settling at every corner. The full signoff run of 2026-12-21 reads 60.1, 57.9, 60.3 and 53.2 dB at tt,
-       slow_hot, slow_cold and fast_hot, so the row is open at the hot corners; settling reads 0.41 to 1.10 mV.
+     - ota_loop (row ota_loop_gain) and settling at every corner, on mdac1's extracted netlist. ota_loop now
+       injects a current at each of the loop's two nodes, because the extracted plate fringe of Cf is a path
+       that injection in Cf cannot open (design notes). The full signoff run of 2026-12-21 (commit 6c48fb4)
+       reads 59.4, 57.2, 59.6 and 52.3 dB at tt, slow_hot, slow_cold and fast_hot, so the row is open at three
+       corners; settling reads 0.05 to 0.88 mV.
    * - 18
      - The diode replica for vcmfb copies W/L and current but not the drain voltages, and leaves -62 to -80 mV
        of output common-mode error at fast_hot.
      - Serious
      - Each OTA has a replica of one driver unit and one load unit of its own output stage, whose drain a
        small amplifier holds at vcmo by moving vcmfb; the whole second-stage load is on the CMFB.
-     - settling (row settling_cm, within 10 mV) at every corner. The full signoff run of 2026-12-21 reads -6.0, -13.7, -5.5 and -13.9 mV, so the row
-       is open at the hot corners.
+     - settling (row settling_cm, within 10 mV) at every corner, on mdac1's extracted netlist. The full
+       signoff run of 2026-12-21 (commit 6c48fb4) reads -8.1, -16.8, -7.7 and -17.0 mV, so the row is open at
+       the hot corners. What is left is dynamic: the output stage pulls the common mode down while it slews,
+       and the 4 MHz common-mode loop has not removed it when stage 2 samples.
    * - 19
      - The wake-up count cannot shrink while the CMFB preset differs from the settled state, because each
        refresh only halves the error when Cs equals the sense capacitance.
      - Serious
      - The preset now equals the settled state (the replica of case 18), and Cs is four times the sense
-       capacitance. Releasing the preset on the first enabled edge and sizing the count from the bias and
-       CMFB time constants are not done yet.
-     - wakeup bench with its short power-down pulse (rows wakeup and wakeup_valid_codes). The full signoff run of 2026-12-21 reads 1.77 to 1.81 us and one code 3 LSB off at
-       slow_cold, so wakeup_valid_codes is open.
+       capacitance. The preset ends on the edge that starts the phases, the phases start on the first gated
+       clock edge after release, and valid rises with the third enabled sample.
+     - wakeup bench with its short power-down pulse (rows wakeup and wakeup_valid_codes). The full signoff
+       run of 2026-12-21 (commit 6c48fb4) reads 1.37 us at every corner with no code flagged valid over 1 LSB
+       off.
    * - 20
      - The power-down current is not in the comparator tails: standard pfets held off in the comparators'
        and dac_units' logic leak 175 nA per um at fast_hot.
      - Serious
      - hvt pfets in the comparator's and the dac_unit's logic.
-     - pd_current at fast_hot, and a copy of it with a sense source in each block's supply. The full signoff run of 2026-12-21 reads 3.86 uA.
+     - pd_current at fast_hot, and a copy of it with a sense source in each block's supply. The full signoff
+       run of 2026-12-21 (commit 6c48fb4) reads 9.17 uA, against 3.86 uA at commit e4193a8; the rise follows
+       the state in which the operating point leaves the flash latches, which is listed as open.

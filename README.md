@@ -34,47 +34,55 @@ word.
 
 ## Results
 
-Every figure below comes from the schematic, simulated as transistors in ngspice at the specification's corners
-(tt 27 C 1.8 V; slow_hot ss 125 C 1.71 V; slow_cold ss -40 C 1.71 V; fast_hot ff 125 C 1.89 V). mdac1 is drawn
-in Magic (doc/mdac1.png) but its extracted netlist is not simulated yet, so the rows that the specification
-judges after extraction are still judged on the schematic. One run made them all: `signoff run
-signoff/nailpipe.toml` in a copy of the work tree on 2026-12-21, every bench at every corner and mismatch sample,
-with the KLU solver.
+Every figure below comes from ngspice at the specification's corners (tt 27 C 1.8 V; slow_hot ss 125 C 1.71 V;
+slow_cold ss -40 C 1.71 V; fast_hot ff 125 C 1.89 V). mdac1 is drawn in Magic (doc/mdac1.png), and every bench
+that contains stage 1 simulates its extracted netlist; every other block is its schematic. One run made the
+figures of the first table: `signoff run signoff/nailpipe.toml -j 7` in a copy of the work tree at commit 6c48fb4
+on 2026-12-21, every bench at every corner and mismatch sample, with the KLU solver. The Source column says which
+netlist a row's figure comes from.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | 47.93 | | | |
-| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | 47.69 | | | |
-| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | 0.467 | 0.467 | 0.467 | 0.467 |
-| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | 0.93, 0.67, 0.87, 0.67, 0.47 | | | |
-| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | 0 | 0 | 0 | 0 |
-| settling, stage-1 residue error | at most 2 mV | 0.41 | 0.85 | 0.21 | 1.10 |
-| pm_dm, OTA differential loop | at least 55 deg | 70.6 | 73.1 | 70.6 | 69.8 |
-| pm_cm, OTA common-mode loop | at least 55 deg | 101.8 | 103.5 | 102.7 | 102.7 |
-| wakeup, release to first good valid code | at most 2 us | 1.77 | 1.77 | 1.81 | 1.77 |
-| wakeup_code, settled code against the ideal one | at most 6 LSB | 0 | 0 | 0 | 0 |
-| wakeup_valid_codes, valid codes over 1 LSB off | 0 | 0 | 0 | 1 | 0 |
-| bias_startup, to within 2% of the final current | at most 1 us | 0.051 | 0.058 | 0.056 | 0.374 |
-| pd_current, supply and reference current in power-down | at most 10 uA | | | | 3.86 |
-| power at 5 MS/s, control as kit cells | at most 7 mW | 1.10 | | | |
-| ota_loop_gain, mdac1 loop gain at 1 kHz | at least 60 dB | 60.1 | 57.9 | 60.3 | 53.2 |
-| settling_cm, stage-1 output common mode against vcm | at most 10 mV | 6.0 | 13.7 | 5.5 | 13.9 |
-| sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | 86.5 | 118.5 | 157.1 | 69.9 |
-| comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | 28.7 | 29.6 | 29.0 | 28.4 |
-| comparator_decision, 1 mV input | at most 3 ns | 1.42 | 2.04 | 2.10 | 1.21 |
+| Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 47.6 | | | |
+| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | SPEED10 | | | |
+| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | extracted mdac1 | 0.467 | 0.467 | 0.467 | 0.467 |
+| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.47, 0.47, 0.93, 0.67, 0.80 | | | |
+| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 |
+| settling, stage-1 residue error | at most 2 mV | extracted mdac1 | 0.21 | 0.76 | 0.05 | 0.88 |
+| pm_dm, OTA differential loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 67.2 | 70.1 | 67.3 | 66.7 |
+| pm_cm, OTA common-mode loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 100.1 | 101.9 | 100.8 | 101.0 |
+| wakeup, release to first good valid code | at most 2 us | extracted mdac1 | 1.37 | 1.37 | 1.37 | 1.37 |
+| wakeup_code, settled code against the ideal one | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 |
+| wakeup_valid_codes, valid codes over 1 LSB off | 0 | extracted mdac1 | 0 | 0 | 0 | 0 |
+| bias_startup, to within 2% of the final current | at most 1 us | schematic | 0.051 | 0.058 | 0.056 | 0.374 |
+| pd_current, supply and reference current in power-down | at most 10 uA | extracted mdac1 | | | | 9.17 |
+| power at 5 MS/s, control as kit cells | at most 7 mW | extracted mdac1 | 1.11 | | | |
+| ota_loop_gain, mdac1 loop gain at 1 kHz | at least 60 dB | extracted mdac1 | 59.4 | 57.2 | 59.6 | 52.3 |
+| settling_cm, stage-1 output common mode against vcm | at most 10 mV | extracted mdac1 | 8.1 | 16.8 | 7.7 | 17.0 |
+| sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | schematic | 86.4 | 118.4 | 156.9 | 69.8 |
+| comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | schematic | 28.7 | 29.6 | 29.0 | 28.4 |
+| comparator_decision, 1 mV input | at most 3 ns | schematic | 1.42 | 2.04 | 2.10 | 1.21 |
 
-conversion_tt is met in CI. ota_loop_gain and settling_cm miss at the hot corners, wakeup_valid_codes at
-slow_cold, and comparator_threshold misses in its shifted common-mode cases (0.27 to 1.09 mV with the input pair
-at 0.9 V). The model, the logic's bench against the model and the OpenROAD flow are not built yet, and their rows
-are open. `signoff/pending` lists every open item with its reason.
+Every row of the specification that this run judges is met. ota_loop_gain misses at every corner but slow_cold,
+settling_cm at the hot corners, and comparator_threshold in its shifted common-mode cases (0.27 to 1.09 mV with the
+input pair at 0.9 V). pd_current meets its limit with 0.8 uA to spare. It read 3.86 uA at commit e4193a8, and a copy
+of the bench with a sense source in each block's supply read 4.03 uA both before and after the wake-up change, so
+most of the rise follows the state in which the operating point starts ten flash latches, some with internal nodes
+above the supply (signoff/pending). The model, the logic's bench against the model and the OpenROAD flow
+are not built yet, and their rows are open. `signoff/pending` lists every open item with its reason.
 
-ngspice runs the KLU solver here (`options = "klu"` under `[spice]`). In this run, with up to nine simulations
-sharing the eight cores, the benches took these times: sine at tt 23 minutes and at 10 MS/s 19, dc_levels 8 to 9 minutes a run, comparator 8 to 10 minutes
-(three common modes), wakeup 6 minutes, power 4 minutes, settling 1.5 minutes, pd_current 1 minute, and
-ota_loop, bias_startup and sampler under a minute each. The bench part of the run took 36 minutes. `.ci/run` on a clean clone of the committed
-configuration (commit bd1f16f, empty HOME) took 46 minutes: signoff's spec check 40 minutes, the planted fault
-47 s and the unit tests 5 minutes, with the comparator bench's known-answer runs most of those 5. Its figures
-equal the ones above.
+`signoff run signoff/mdac1.toml` judges mdac1 as drawn: zero DRC errors in the KLayout deck and in Magic's full
+rules, an LVS match against spice/mdac1.sp and the leaf schematics, mdac1's own differential margin on its
+extracted netlist (67.2, 70.1, 67.3 and 66.7 deg at tt, slow_hot, slow_cold and fast_hot), and the planted layout
+fault caught by LVS (SIGNOFF PASS, 2026-12-21). Six corner crossings outside CI (`make crossings`) are recorded in
+doc/design_notes.md, with their misses in signoff/pending.
+
+ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop, which asks for Sparse
+because KLU finds no operating point with the extracted mdac1. In this run, with up to eight simulations sharing
+the eight cores, the benches took these times: sine at tt 30 minutes and at 10 MS/s SPEED10T, dc_levels 10 to 11
+minutes a run, comparator 8 to 12 minutes (three common modes), wakeup 4 to 6 minutes, power 4 minutes, settling
+1.5 minutes, pd_current 1 minute, and ota_loop, bias_startup and sampler under a minute each. mdac1.toml takes
+about 2 minutes. The extracted mdac1 made the sine at tt about 7 minutes longer than the schematic did. CITIME
 
 ## Building and testing
 
@@ -91,6 +99,7 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | `make synth` | maps the conversion control onto sky130_fd_sc_hd and writes it as SPICE |
 | `make layout` | draws mdac1 in Magic from layout/mdac1.tcl and writes build/layout/mdac1.gds |
 | `make layout-png` | redraws doc/mdac1.png, the picture of that layout, with KLayout |
+| `make crossings` | runs each block's shortest bench at six corner crossings outside CI (about an hour on two cores) |
 
 `.ci/run` installs what the project uses and runs `make test` in a clean clone.
 
@@ -104,7 +113,7 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | flow/ | synthesis script and the netlist writer for the kit cells |
 | benches/ | ngspice decks and their post scripts |
 | model/ | measurements on the output codes (the model of errors and noise is not built yet) |
-| signoff/ | configuration, the copy of the specification's limits, open items |
+| signoff/ | configurations (nailpipe, and mdac1 as drawn), the copy of the specification's limits, open items, the corner crossings |
 | layout/ | Magic Tcl script of mdac1 |
 | doc/ | design review, design notes and the picture of the mdac1 layout |
 | tests/ | unit tests and planted faults |
