@@ -44,7 +44,7 @@ netlist a row's figure comes from.
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
 | conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 47.6 | | | |
-| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | SPEED10 | | | |
+| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | 48.57 | | | |
 | dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | extracted mdac1 | 0.467 | 0.467 | 0.467 | 0.467 |
 | dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.47, 0.47, 0.93, 0.67, 0.80 | | | |
 | dc_end_codes, end codes against 4 and 251 | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 |
@@ -63,7 +63,8 @@ netlist a row's figure comes from.
 | comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | schematic | 28.7 | 29.6 | 29.0 | 28.4 |
 | comparator_decision, 1 mV input | at most 3 ns | schematic | 1.42 | 2.04 | 2.10 | 1.21 |
 
-Every row of the specification that this run judges is met. ota_loop_gain misses at every corner but slow_cold,
+Every row of the specification that this run judges is met at the four CI corners, but settling misses at the
+crossing of fast transistors, 1.71 V and 125 C outside CI (2.49 mV, see below). ota_loop_gain misses at every corner but slow_cold,
 settling_cm at the hot corners, and comparator_threshold in its shifted common-mode cases (0.27 to 1.09 mV with the
 input pair at 0.9 V). pd_current meets its limit with 0.8 uA to spare. It read 3.86 uA at commit e4193a8, and a copy
 of the bench with a sense source in each block's supply read 4.03 uA both before and after the wake-up change, so
@@ -79,10 +80,11 @@ doc/design_notes.md, with their misses in signoff/pending.
 
 ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop, which asks for Sparse
 because KLU finds no operating point with the extracted mdac1. In this run, with up to eight simulations sharing
-the eight cores, the benches took these times: sine at tt 30 minutes and at 10 MS/s SPEED10T, dc_levels 10 to 11
+the eight cores, the benches took these times: sine at tt 30 minutes and at 10 MS/s 29, dc_levels 10 to 11
 minutes a run, comparator 8 to 12 minutes (three common modes), wakeup 4 to 6 minutes, power 4 minutes, settling
 1.5 minutes, pd_current 1 minute, and ota_loop, bias_startup and sampler under a minute each. mdac1.toml takes
-about 2 minutes. The extracted mdac1 made the sine at tt about 7 minutes longer than the schematic did. CITIME
+about 2 minutes. The extracted mdac1 made the sine at tt about 7 minutes longer than the schematic did, and the
+whole run took 52 minutes.
 
 ## Building and testing
 
