@@ -244,6 +244,10 @@ proc ota::route {ch_y stubs pool_right pool_any height} {
     }
     set cols $ota::columns
     set blocked $ota::blocked
+
+    # clock columns keep 3 um from the CMFB and first-stage columns, whose nets float
+    set quiet {ctl vcmfb sc1 sc2 sp1 sp2 x1 x2 cm1 rep}
+    set noisy {p1 p1b p2 p2b pd pdb}
     dict for {c x} $cols {lappend blocked $x}
     dict for {net ys} $span {
         if {[dict exists $cols $net]} continue
@@ -252,9 +256,6 @@ proc ota::route {ch_y stubs pool_right pool_any height} {
         set y2 [tcl::mathfunc::max {*}$ys]
         set pool $pool_any
         if {$y1 < $ota::cap_y2 && $y2 > $ota::cap_y1} {set pool $pool_right}
-        # clock columns keep 3 um from the CMFB and first-stage columns, whose nets float
-        set quiet {ctl vcmfb sc1 sc2 sp1 sp2 x1 x2 cm1 rep}
-        set noisy {p1 p1b p2 p2b pd pdb}
         set found {}
         foreach x $pool {
             set free 1

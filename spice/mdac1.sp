@@ -40,7 +40,7 @@ xmfpp botfp pab outp vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=4 ad=1.16 as=
 xmfnn botfn pa outn vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xmfnp botfn pab outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* OTA: idle (outputs shorted) in the sampling phase, amplifies in pa
+* OTA: amplifies in pa, outputs shorted at all other times
 xota sumn sump outp outn vcmo vcas ibias ps psb pa pab pre preb vdd vss ota
 
 .ends mdac1

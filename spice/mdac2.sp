@@ -40,7 +40,7 @@ xmfpp botfp pab outp vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=4 ad=0.58 as=
 xmfnn botfn pa outn vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 xmfnp botfn pab outn vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 
-* OTA: idle (outputs shorted) in the sampling phase, amplifies in pa
+* OTA: amplifies in pa, outputs shorted at all other times
 xota sumn sump outp outn vcmo vcas ibias ps psb pa pab pre preb vdd vss ota
 
 * estimated wire loads: shielded summing-node runs, output runs, and the
