@@ -70,9 +70,9 @@ so.
      - One cycle timed first; one conversion per DC level; faults on short rows; long benches given
        minutes.
      - Run times recorded in the README. With the KLU solver a whole-ADC cycle costs about 25 s of a loaded
-       core and the sine at tt takes 22 to 31 minutes. CI took 46 minutes on a clean clone of commit bd1f16f,
-       over the 30 minutes that it aims at, after the comparator bench grew two common-mode cases and its
-       known-answer tests.
+       core and the sine at tt takes 22 to 31 minutes on the schematic and 30 with the extracted mdac1. CI
+       took 60 minutes on a clean clone of commit 0c4375e, twice the 30 minutes that it aims at, once every
+       bench with stage 1 simulated the extracted mdac1.
    * - 10
      - valid ignored where pd is released in the cycle.
      - Minor

@@ -43,7 +43,7 @@ netlist a row's figure comes from.
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 47.6 | | | |
+| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 47.69 | | | |
 | speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | 48.57 | | | |
 | dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | extracted mdac1 | 0.467 | 0.467 | 0.467 | 0.467 |
 | dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.47, 0.47, 0.93, 0.67, 0.80 | | | |
@@ -84,7 +84,9 @@ the eight cores, the benches took these times: sine at tt 30 minutes and at 10 M
 minutes a run, comparator 8 to 12 minutes (three common modes), wakeup 4 to 6 minutes, power 4 minutes, settling
 1.5 minutes, pd_current 1 minute, and ota_loop, bias_startup and sampler under a minute each. mdac1.toml takes
 about 2 minutes. The extracted mdac1 made the sine at tt about 7 minutes longer than the schematic did, and the
-whole run took 52 minutes.
+whole run took 52 minutes. `.ci/run` on a clean clone of commit 0c4375e with an empty HOME took 60 minutes:
+mdac1.toml 2 minutes, nailpipe's spec check 52 minutes, its planted fault 79 s, and the unit tests 5 minutes. Its
+figures equal the ones above. The two sines set this time, which is twice the 30 minutes that CI aims at.
 
 ## Building and testing
 
