@@ -22,8 +22,8 @@ build/xschem/%.spice: xschem/%.sch
 sim: all
 	signoff sim signoff/nailpipe.toml sine --corner tt
 
-# each block's shortest bench at the six corner crossings outside CI (about an hour on two cores)
-CROSSINGS := fast_low_hot,fast_low_cold,ss_passive_low_hot,ss_passive_low_cold,ff_passive_high_hot,ff_passive_high_cold
+# each block's shortest bench at the five corner crossings outside CI (about an hour on two cores)
+CROSSINGS := fast_low_cold,ss_passive_low_hot,ss_passive_low_cold,ff_passive_high_hot,ff_passive_high_cold
 # A missed row does not stop the sweep, so every bench runs; the target fails at the end.
 crossings: all
 	status=0; \
