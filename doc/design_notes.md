@@ -307,6 +307,17 @@ lowered the output common-mode error by 3 to 4 mV at the CI corners, and the cro
 it. Every miss here stands in signoff/pending under a crossing key. The comparator figures come from the
 4-input comparator.
 
+**The fast, low-supply, hot crossing is a corner now.** The specification's limits hold fast_low hot as a fifth
+corner, fast_low_hot (ff, 1.71 V, 125 C, low resistors and capacitors), so CI judges every row there and
+`make crossings` runs the other five. We ran each bench of that corner once with `signoff sim
+signoff/nailpipe.toml BENCH --corner fast_low_hot` at commit b9cd5a5, with mdac1 extracted. dc_linearity reads
+0.467 LSB, dc_end_codes 0, wakeup 1.37 us with no bad valid code, bias_startup 0.046 us, sampler_ron 85.2 Ohm and
+comparator_decision 1.40 ns, all met. settling reads 2.46 mV, the static error of mdac1's 45.8 dB of loop gain,
+pm_dm and pm_cm are void because the common-mode loops have 17.8 and 18.8 dB at 1 kHz (68.2 and 102.5 deg from
+the phase at crossover), settling_cm reads 24.3 mV (26.3 at the crossing before commit c631d66) and
+comparator_threshold 29.2 mV. mdac1's own configuration reads the same void margin. These misses stand in
+signoff/pending until the stage OTA's output stage gets its headroom at 1.71 V.
+
 ## Whole ADC
 
 **Run time.** A ten-cycle whole-ADC run on an idle machine took 144 s of transient time and 90 s to expand
