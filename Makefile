@@ -87,6 +87,11 @@ build/logic/conversion_control_gate_tb.vvp: rtl/conversion_control_tb.sv build/s
 logic-gate-test: build/logic/conversion_control_gate_tb.vvp
 	vvp -n $<
 
+# the stock OpenROAD flow on sky130hd, printing its violations and slacks
+.PHONY: flow
+flow:
+	flow/orfs.sh build/flow
+
 # mdac1 layout: Magic draws it from layout/mdac1.tcl with the kit's device generators
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -2,14 +2,15 @@
 # Conversion control through the stock ORFS flow: flow/orfs.sh WORK_FOLDER
 set -euo pipefail
 
-root=$(cd "$(dirname "$0")/.." && pwd)
+root=$(cd "$(dirname "$0")/.." && pwd -P)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$(mkdir -p "${1:?usage: flow/orfs.sh WORK_FOLDER}" && cd "$1" && pwd)
+work=$(realpath -m "${1:?usage: flow/orfs.sh WORK_FOLDER}")
 
 case $work/ in
   "$root"/build/*) ;;
   "$root"/*) echo "orfs.sh: $work lies among the sources; use build/ or a folder outside" >&2; exit 2 ;;
 esac
+mkdir -p "$work"
 
 # Every run starts afresh, because the flow's make rules do not follow config.mk.
 cd "$work"
