@@ -268,6 +268,27 @@ run of the synthesised control take over 17 minutes. The benches use a 1 ns step
 passes the Icarus testbench, because both edges lie inside t2's valid window (195 to 394 ns for a sample at
 94 ns) and only the margin differs. No run shows this slip yet.
 
+## Place and route
+
+The conversion control goes through the stock OpenROAD flow on sky130hd (`flow/orfs.sh`, `make flow`), timed at
+two Liberty corners with a 5% derate. The kit's hd views stop at 100 C, and at 1.60 V the cold view is the slower
+one (dfrtp_1 clock to Q 0.59 ns against 0.57 ns at 100 C), so the slow corner is ss at -40 C and 1.60 V and the
+fast one ff at -40 C and 1.95 V, both outside the supply range. `signoff sim signoff/nailpipe.toml flow` read
+0 violations, 18.69 ns of setup slack (slow) and 0.123 ns of hold slack (fast) on 2026-12-21, in 3.4 minutes on two
+cores. The setup figure is the 20 ns bound on pd and rst_n; the worst clocked path has 87 ns.
+
+**The clock lost its duty cycle after global route.** The flow's global-route step writes the SDC for the later
+steps from the clock's period alone, so routing and the final report timed p1 falling at 100 ns instead of 95 ns.
+flow/restore_clock.tcl reads the design's SDC again after global route, and the report reader rejects a final SDC
+whose p1 differs from the source.
+
+**No slack for each corner.** The stock final report gives one worst slack over both corners, to 10 ps, and
+`report_worst_slack -corner` is refused (STA-0562). flow/corner_slack.tcl writes each corner's worst setup and
+hold slack from `sta::worst_slack -corner` after the flow's extraction.
+
+**The flow's log read as figures.** The flow prints lines such as "Number of violations = N", which a command
+bench takes for figures. Its output now goes to flow.log in the work folder.
+
 ## Corner crossings
 
 **Crossings of supply, temperature and passives.** Besides the four CI corners, we ran each block's shortest
