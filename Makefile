@@ -10,7 +10,12 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 all: netlists cosim synth layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/power/nailpipe.sp
+
+# the power bench's copy of the top level, with a sense source in each block's supply and reference nodes
+build/power/nailpipe.sp: spice/nailpipe.sp benches/sense_supplies.py
+	@mkdir -p build/power
+	$(PYTHON) benches/sense_supplies.py $< $@
 
 # xschem exits 0 on some failures, so the netlist itself is checked
 build/xschem/%.spice: xschem/%.sch
@@ -91,6 +96,30 @@ logic-gate-test: build/logic/conversion_control_gate_tb.vvp
 .PHONY: flow
 flow:
 	flow/orfs.sh build/flow
+
+# datasheet plots from one run of the sine and wakeup benches at tt (about 30 minutes on two cores);
+# PLOTS_RUN may name the folder of an earlier run, whose commit.txt gives the commit it ran
+PLOTS_RUN ?= build/plots
+PLOTS_NOTE = signoff sim signoff/nailpipe.toml sine wakeup --corner tt, commit $$(cat $(PLOTS_RUN)/commit.txt), mdac1 extracted
+
+.PHONY: plots power-split
+
+# power by block at tt, recorded in the datasheet (about 40 minutes on one core)
+power-split: all
+	signoff sim signoff/nailpipe.toml power_split --corner tt --out build/power_split
+
+plots: doc/sine_spectrum.png doc/wakeup_codes.png doc/mdac1.png
+
+$(PLOTS_RUN)/commit.txt:
+	commit=$$(git describe --always --dirty) && \
+	signoff sim signoff/nailpipe.toml sine wakeup --corner tt --samples 0 -j 2 --out $(PLOTS_RUN) && \
+	echo $$commit > $@
+
+doc/sine_spectrum.png: $(PLOTS_RUN)/commit.txt model/plots.py
+	$(PYTHON) -m model.plots spectrum $(PLOTS_RUN)/spec/sine/tt $@ --vdd 1.8 --run "$(PLOTS_NOTE)"
+
+doc/wakeup_codes.png: $(PLOTS_RUN)/commit.txt model/plots.py
+	$(PYTHON) -m model.plots wakeup $(PLOTS_RUN)/spec/wakeup/tt $@ --vdd 1.8 --run "$(PLOTS_NOTE)"
 
 # mdac1 layout: Magic draws it from layout/mdac1.tcl with the kit's device generators
 

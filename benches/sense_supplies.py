@@ -1,0 +1,53 @@
+"""Write a copy of a SPICE level with a zero-volt sense source in each instance's supply and reference nodes.
+
+The power bench includes the copy; the product netlist carries no sense sources.
+"""
+
+import re
+import sys
+
+NODES = ("vdd", "vrefp", "vrefn")
+
+
+def sense(text, nodes=NODES):
+    """Feed each listed node of each x instance through v_sense_<node>_<instance>."""
+    lines = text.splitlines()
+    out, sources = [], []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        index += 1
+        if not re.match(r"^x\w*\s", line, re.IGNORECASE):
+            if line.lower().startswith(".ends"):
+                out.extend(sources)
+                sources = []
+            out.append(line)
+            continue
+        card = [line]
+        while index < len(lines) and lines[index].startswith("+"):
+            card.append(lines[index])
+            index += 1
+        instance = line.split()[0].lower()
+        found = False
+        for node in nodes:
+            private = f"{node}_{instance}"
+            renamed = [re.sub(rf"(?<=\s){node}(?=\s|$)", private, part) for part in card]
+            if renamed != card:
+                found = True
+                card = renamed
+                sources.append(f"v_sense_{node}_{instance} {node} {private} 0")
+        if not found:
+            raise ValueError(f"{instance} has none of the nodes {', '.join(nodes)}")
+        out.extend(card)
+    if sources:
+        raise ValueError("an instance lies outside any .subckt")
+    return "\n".join(out) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: sense_supplies.py IN OUT")
+    with open(sys.argv[1]) as source:
+        text = sense(source.read())
+    with open(sys.argv[2], "w") as target:
+        target.write(text)
