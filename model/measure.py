@@ -65,6 +65,16 @@ def sample_codes(table, period, offset, vdd, first=0):
     return times, codes, flags, settled_at
 
 
+def last_valid_record(codes, flags, count):
+    """The last count codes of the final unbroken run of codes flagged valid."""
+    codes = np.asarray(codes)
+    invalid = np.nonzero(~np.asarray(flags, dtype=bool))[0]
+    tail = codes[invalid[-1] + 1:] if len(invalid) else codes
+    if len(tail) < count:
+        raise MeasureError(f"only {len(tail)} consecutive valid codes at the end of the run, {count} needed")
+    return tail[-count:]
+
+
 def sndr_db(codes, signal_bin):
     """SNDR of a coherent record: the signal bin against every other bin but DC."""
     codes = np.asarray(codes, dtype=float)

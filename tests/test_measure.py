@@ -191,3 +191,12 @@ def test_bad_valid_codes_against_per_sample_reference():
     flags = np.ones(4, dtype=bool)
     assert measure.bad_valid_codes(codes, flags, np.array([100, 100, 50, 50])) == 0
     assert measure.bad_valid_codes(codes, flags, np.array([50, 50, 100, 100])) == 4
+
+
+def test_last_valid_record_takes_the_final_unbroken_run():
+    codes = np.arange(10)
+    flags = np.array([1, 1, 0, 1, 1, 1, 1, 0, 1, 1], dtype=bool)
+    assert list(measure.last_valid_record(codes, flags, 2)) == [8, 9]
+    with pytest.raises(measure.MeasureError):
+        measure.last_valid_record(codes, flags, 3)
+    assert list(measure.last_valid_record(codes, np.ones(10, dtype=bool), 3)) == [7, 8, 9]
