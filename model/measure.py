@@ -149,3 +149,79 @@ def crossings(table, vdd, name):
     time = table["time"]
     high = _column(table, name) > vdd / 2
     return time[1:][high[1:] & ~high[:-1]], time[1:][~high[1:] & high[:-1]]
+
+
+def ramp_linearity(codes, bits=8):
+    """DNL and INL in LSB from the code histogram of a uniform ramp that overdrives both end codes.
+
+    The end codes also collect the over-range, so they are left out. DNL holds codes 1 to 2^bits - 2, and INL holds
+    the transitions 1 to 2^bits - 1 against the straight line through the end transitions.
+    """
+    codes = np.asarray(codes)
+    top = 2 ** bits - 1
+    if codes.ndim != 1 or codes.size == 0:
+        raise MeasureError("no codes")
+    if not np.issubdtype(codes.dtype, np.integer):
+        if not np.all(np.isfinite(codes)) or np.any(codes != np.round(codes)):
+            raise MeasureError("codes must be whole numbers")
+        codes = codes.astype(int)
+    if codes.min() < 0 or codes.max() > top:
+        raise MeasureError(f"codes outside 0..{top}")
+    counts = np.bincount(codes, minlength=top + 1)
+    if counts[0] == 0 or counts[top] == 0:
+        raise MeasureError("the ramp does not reach both end codes")
+    inner = counts[1:top].astype(float)
+    if inner.sum() < 4 * len(inner):
+        raise MeasureError("too few samples for a histogram")
+    dnl = inner / inner.mean() - 1
+    inl = np.concatenate([[0.0], np.cumsum(dnl)])
+    return dnl, inl
+
+
+def worst(values):
+    """Largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("nothing to pick a worst from")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def residue_gain_error(vin, d, residue, vref):
+    """Relative gain error of a residue against 4 Vin - D Vref, from a straight-line fit (slope - 1)."""
+    vin, d, residue = (np.asarray(x, dtype=float) for x in (vin, d, residue))
+    if not (vin.shape == d.shape == residue.shape) or vin.ndim != 1:
+        raise MeasureError("inputs, codes and residues differ in number")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(d)) and np.all(np.isfinite(residue))):
+        raise MeasureError("a residue input is not finite")
+    ideal = 4 * vin - d * vref
+    if len(ideal) < 2 or np.ptp(ideal) == 0:
+        raise MeasureError("the ideal residue takes a single value")
+    slope, _ = np.polyfit(ideal, residue, 1)
+    return float(slope - 1)
+
+
+def settling_time_constant(time, value, final=None, upper=0.5, lower=0.01):
+    """Time constant of a settling step from the log of its remaining error.
+
+    The error against the final value (the last sample unless given) is fitted where it lies between upper and
+    lower parts of the step, so neither the start nor the noise floor of the tail weighs in.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 3:
+        raise MeasureError("time and value differ in length or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("the step holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not rise")
+    final = value[-1] if final is None else float(final)
+    step = final - value[0]
+    if step == 0:
+        raise MeasureError("no step")
+    error = (final - value) / step
+    inside = (error <= upper) & (error >= lower)
+    if inside.sum() < 3:
+        raise MeasureError("too few points between the fit limits")
+    slope, _ = np.polyfit(time[inside], np.log(error[inside]), 1)
+    if slope >= 0:
+        raise MeasureError("the step does not settle")
+    return float(-1 / slope)

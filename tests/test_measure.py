@@ -191,3 +191,138 @@ def test_bad_valid_codes_against_per_sample_reference():
     flags = np.ones(4, dtype=bool)
     assert measure.bad_valid_codes(codes, flags, np.array([100, 100, 50, 50])) == 0
     assert measure.bad_valid_codes(codes, flags, np.array([50, 50, 100, 100])) == 4
+
+
+# ramp linearity
+
+def ramp(count=256 * 64, transitions=None):
+    volts = np.linspace(-0.52, 0.52, count)
+    if transitions is None:
+        return quantise(volts)
+    return np.clip(np.searchsorted(transitions, volts, side="right"), 0, 255)
+
+
+def ideal_transitions():
+    return (np.arange(1, 256) - 128) * measure.LSB_V
+
+
+def test_ramp_ideal_quantiser_is_linear():
+    dnl, inl = measure.ramp_linearity(ramp())
+    assert len(dnl) == 254 and len(inl) == 255
+    assert np.max(np.abs(dnl)) < 0.02
+    assert np.max(np.abs(inl)) < 0.02
+
+
+@pytest.mark.parametrize("shift", [0.5, -0.5])
+def test_ramp_moved_transition_both_ways(shift):
+    transitions = ideal_transitions()
+    transitions[99] += shift * measure.LSB_V   # between codes 99 and 100
+    dnl, inl = measure.ramp_linearity(ramp(transitions=transitions))
+    assert dnl[98] == pytest.approx(shift, abs=0.03)
+    assert dnl[99] == pytest.approx(-shift, abs=0.03)
+    assert measure.worst(inl) == pytest.approx(shift, abs=0.03)
+    assert inl[99] == pytest.approx(shift, abs=0.03)
+
+
+def test_ramp_missing_code_reads_minus_one():
+    transitions = ideal_transitions()
+    transitions[149] = transitions[150]
+    dnl, _ = measure.ramp_linearity(ramp(transitions=transitions))
+    assert dnl[149] == pytest.approx(-1.0, abs=0.02)
+    assert dnl[148] == pytest.approx(1.0, abs=0.03)
+    assert dnl[150] == pytest.approx(0.0, abs=0.03)
+
+
+def test_ramp_half_gain_reads_large_error():
+    codes = np.clip(np.floor(np.linspace(-0.52, 0.52, 256 * 64) / measure.LSB_V / 2 + 128), 0, 255).astype(int)
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_linearity(codes)
+
+
+def test_worst_picks_largest_magnitude_in_either_order():
+    assert measure.worst([0.3, -0.8]) == -0.8
+    assert measure.worst([-0.8, 0.3]) == -0.8
+    assert measure.worst([0.8, -0.3]) == 0.8
+    assert measure.worst([-0.3, 0.8]) == 0.8
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_ramp_garbled_input_raises():
+    codes = ramp()
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_linearity([])
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_linearity(np.append(codes, 256))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_linearity(np.append(codes.astype(float), 3.5))
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_linearity(codes[codes > 0])
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_linearity(np.arange(256))
+
+
+# residue gain
+
+def test_residue_gain_error_known_and_signed():
+    vin = np.linspace(-0.12, 0.12, 25)
+    d = np.zeros(25)
+    ideal = 4 * vin
+    assert measure.residue_gain_error(vin, d, ideal / (1 + 1 / 100), 0.5) == pytest.approx(-0.0099, abs=1e-6)
+    assert measure.residue_gain_error(vin, d, 1.02 * ideal + 1e-3, 0.5) == pytest.approx(0.02, abs=1e-9)
+
+
+def test_residue_gain_error_uses_d():
+    vin = np.array([0.1, 0.2, 0.3, 0.4])
+    d = np.array([0, 1, 2, 3])
+    residue = 0.99 * (4 * vin - d * 0.5)
+    assert measure.residue_gain_error(vin, d, residue, 0.5) == pytest.approx(-0.01, abs=1e-9)
+    assert measure.residue_gain_error(vin, d, residue, 0.25) != pytest.approx(-0.01, abs=1e-3)
+
+
+def test_residue_gain_error_garbled_raises():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_gain_error([0.1, 0.2], [0], [0.4, 0.8], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.residue_gain_error([0.1, np.nan], [0, 0], [0.4, 0.8], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.residue_gain_error([0.1, 0.1], [0, 0], [0.4, 0.4], 0.5)
+
+
+# settling
+
+@pytest.mark.parametrize("tau", [10e-9, 20e-9])
+def test_settling_time_constant_known(tau):
+    time = np.linspace(0, 100e-9, 2001)
+    rising = 0.5 * (1 - np.exp(-time / tau))
+    assert measure.settling_time_constant(time, rising, final=0.5) == pytest.approx(tau, rel=1e-3)
+    falling = 0.2 - 0.5 * (1 - np.exp(-time / tau))
+    assert measure.settling_time_constant(time, falling, final=-0.3) == pytest.approx(tau, rel=1e-3)
+
+
+def test_settling_time_constant_from_last_sample():
+    time = np.linspace(0, 200e-9, 4001)
+    value = 0.5 * (1 - np.exp(-time / 10e-9))
+    assert measure.settling_time_constant(time, value) == pytest.approx(10e-9, rel=1e-3)
+
+
+def test_settling_garbled_raises():
+    time = np.linspace(0, 100e-9, 101)
+    value = 0.5 * (1 - np.exp(-time / 10e-9))
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time_constant(time[:-1], value)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time_constant(time, np.where(time > 50e-9, np.nan, value))
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time_constant(time[::-1], value)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time_constant(time, np.full(101, 0.5))
+
+
+# ideal quantiser at full scale
+
+def test_sndr_ideal_8bit_full_scale():
+    n = np.arange(4096)
+    volts = 0.5 * (1 - 1e-6) * np.sin(2 * np.pi * 1853 * n / 4096)
+    assert measure.sndr_db(quantise(volts), 1853) == pytest.approx(49.92, abs=0.2)
+    assert measure.sndr_db(quantise(volts / 2), 1853) == pytest.approx(49.92 - 6.02, abs=0.3)
