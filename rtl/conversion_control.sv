@@ -47,6 +47,16 @@ module conversion_control #(
     if (sleep) asleep <= 2'b11;
     else       asleep <= {asleep[0], 1'b0};
 
+  // rst_n synchroniser for the code registers
+  // Every register behind the clock gate leaves reset on a p1 edge while the gate is shut. Released at once, a
+  // register would leave reset under an unknown gated clock where p1 has been high since power-up, because the
+  // gate's latch has never been open; the kit's flop models then turn the register into x.
+  logic [1:0] released;
+
+  always_ff @(posedge p1 or negedge rst_n)
+    if (!rst_n) released <= 2'b00;
+    else        released <= {released[0], 1'b1};
+
   // clock gate
   logic gated_p1;
 
@@ -67,8 +77,8 @@ module conversion_control #(
 
   logic [COUNT_BITS-1:0] wake_count;
 
-  always_ff @(posedge gated_p1 or posedge sleep)
-    if (sleep) begin
+  always_ff @(posedge gated_p1 or posedge asleep[1])
+    if (asleep[1]) begin
       wake_count <= '0;
       en         <= 1'b0;
       valid      <= 1'b0;
@@ -83,16 +93,16 @@ module conversion_control #(
   // stage-2 count on p1 falling
   logic [2:0] stage2_count;
 
-  always_ff @(negedge gated_p1 or negedge rst_n)
-    if (!rst_n) stage2_count <= '0;
+  always_ff @(negedge gated_p1 or negedge released[1])
+    if (!released[1]) stage2_count <= '0;
     else        stage2_count <= ones_of_six(tb);
 
   // stage-1 count and output word on p1 rising
   // The stage-1 count waits one cycle in its own register, because dout reads it at the edge that replaces it.
   logic [2:0] stage1_count;
 
-  always_ff @(posedge gated_p1 or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge gated_p1 or negedge released[1])
+    if (!released[1]) begin
       stage1_count <= '0;
       dout         <= '0;
     end else begin
