@@ -82,41 +82,44 @@ def wake_schedule(events, cycles, period_ns=PERIOD_NS, wake_cycles=WAKE_CYCLES, 
 
 
 def stimulus(rng):
-    """Inputs (differential volts, one a cycle) and sleep events of the standard vector set."""
+    """Inputs (differential volts, one a cycle) and sleep events of the standard vector set.
+
+    Each burst of samples follows a wake-up from reset or power-down, and its events are placed in cycles counted
+    from the burst's start.
+    """
     lsb = 1 / 256
-    pieces, events = [], [(0.0, "pd", 0), (0.0, "rst_n", 0), (437.0, "rst_n", 1)]
+    pieces, events = [], [(0.0, "pd", 0), (0.0, "rst_n", 0)]
 
-    def cycles_so_far():
-        return sum(len(p) for p in pieces)
+    def burst(samples, *sleep):
+        start = sum(len(piece) for piece in pieces)
+        events.extend(((start + cycle) * PERIOD_NS + ns, signal, level) for cycle, ns, signal, level in sleep)
+        pieces.append(samples)
 
-    def at(cycle_offset, ns):
-        return (cycles_so_far() + cycle_offset) * PERIOD_NS + ns
+    # sine near Nyquist after the power-up reset
+    burst(0.49 * np.sin(2 * np.pi * 191 / 420 * np.arange(420) + 0.3), (2, 37.0, "rst_n", 1))
 
-    # sines near Nyquist, slow ramp and over-range
-    count = 420
-    n = np.arange(count)
-    pieces.append(0.49 * np.sin(2 * np.pi * 191 / 420 * n + 0.3))
-    # pd during p2, released just before a p1 edge
-    events += [(at(0, 150.0), "pd", 1), (at(9, 198.0), "pd", 0)]
-    pieces.append(np.linspace(-0.53, 0.53, 560) + 0.37 * lsb)
-    # pd during p1, released just after a p1 edge
-    events += [(at(0, 40.0), "pd", 1), (at(6, 2.0 + PERIOD_NS), "pd", 0)]
-    pieces.append(rng.choice([-0.7, -0.56, -0.5, -0.499, 0.499, 0.5, 0.56, 0.7], 120))
-    # pd pulse that no p1 edge sees, in p1
-    events += [(at(0, 10.0), "pd", 1), (at(0, 190.0), "pd", 0)]
-    pieces.append(0.55 * np.sin(2 * np.pi * 0.47 * np.arange(150) + 1.1))
-    # short pd pulse in p2
-    events += [(at(0, 120.0), "pd", 1), (at(0, 140.0), "pd", 0)]
-    pieces.append(rng.uniform(-0.5, 0.5, 100))
-    # pd pulse across a p1 edge
-    events += [(at(0, 190.0), "pd", 1), (at(1, 10.0), "pd", 0)]
-    pieces.append(0.45 * np.sin(2 * np.pi * 0.49 * np.arange(130)))
-    # reset pulse in a burst, and pd with reset overlapping
-    events += [(at(0, 60.0), "rst_n", 0), (at(0, 80.0), "rst_n", 1)]
-    pieces.append(rng.uniform(-0.52, 0.52, 80))
-    events += [(at(0, 100.0), "pd", 1), (at(2, 30.0), "rst_n", 0), (at(4, 160.0), "pd", 0),
-               (at(5, 110.0), "rst_n", 1)]
-    pieces.append(0.49 * np.sin(2 * np.pi * 0.4 * np.arange(100) + 0.7))
+    # slow ramp past both ends, after pd in p2 released just before a p1 edge
+    burst(np.linspace(-0.53, 0.53, 560) + 0.37 * lsb, (0, 150.0, "pd", 1), (9, 198.0, "pd", 0))
+
+    # over-range and end levels, after pd in p1 released just after a p1 edge
+    burst(rng.choice([-0.7, -0.56, -0.5, -0.499, 0.499, 0.5, 0.56, 0.7], 120),
+          (0, 40.0, "pd", 1), (7, 2.0, "pd", 0))
+
+    # over-range sine, after a pd pulse in p1 that no p1 edge sees
+    burst(0.55 * np.sin(2 * np.pi * 0.47 * np.arange(150) + 1.1), (0, 10.0, "pd", 1), (0, 190.0, "pd", 0))
+
+    # random levels, after a short pd pulse in p2
+    burst(rng.uniform(-0.5, 0.5, 100), (0, 120.0, "pd", 1), (0, 140.0, "pd", 0))
+
+    # sine closer to Nyquist, after a pd pulse across a p1 edge
+    burst(0.45 * np.sin(2 * np.pi * 0.49 * np.arange(130)), (0, 190.0, "pd", 1), (1, 10.0, "pd", 0))
+
+    # random levels, after a reset pulse in a burst
+    burst(rng.uniform(-0.52, 0.52, 80), (0, 60.0, "rst_n", 0), (0, 80.0, "rst_n", 1))
+
+    # sine, after pd and reset that overlap and end in the other order
+    burst(0.49 * np.sin(2 * np.pi * 0.4 * np.arange(100) + 0.7),
+          (0, 100.0, "pd", 1), (2, 30.0, "rst_n", 0), (4, 160.0, "pd", 0), (5, 110.0, "rst_n", 1))
     return np.concatenate(pieces), sorted(events, key=lambda event: event[0])
 
 

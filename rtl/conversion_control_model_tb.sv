@@ -9,8 +9,8 @@ module conversion_control_model_tb;
   localparam int WAKE_CYCLES = 1;
   localparam int REFRESH_CYCLES = 2;
 
-  // 5 MS/s phases and comparator windows after the start of the sampling cycle: each code changes to junk when its comparators
-  // latch and holds the new decision from 1 ns later
+  // 5 MS/s phases and comparator windows after the start of the sampling cycle: each code turns to junk when its
+  // comparators latch and holds the new decision from 1 ns later
   localparam real PERIOD = 200.0, P1_HIGH = 95.0;
   localparam real T1_LATCH = 94.0, T2_LATCH = 194.0, T3_LATCH = 294.0, DECISION = 1.0;
   localparam real CHECK = 5.0;

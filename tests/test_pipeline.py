@@ -257,3 +257,21 @@ def test_params_garbled_value_raises(garble):
 def test_non_finite_input_raises():
     with pytest.raises(ValueError):
         Pipeline(ModelParams.ideal()).convert(np.array([0.1, np.nan]))
+
+
+@pytest.mark.parametrize("weight, sign", [(1.02, 1), (0.98, -1)])
+def test_outer_unit_error_shows_in_ramp_dnl(weight, sign):
+    # 1% of Vref at the residue is 2.5 mV, 0.64 LSB, at the input, where D steps between 2 and 3 and
+    # between -3 and -2 (codes 47, 48 and 207, 208)
+    pipe = Pipeline(ModelParams.ideal())
+    pipe.unit_weight = np.array([[1.0, 1.0, weight], [1.0, 1.0, 1.0]])
+    dnl, _ = measure.ramp_linearity(pipe.convert(np.linspace(-0.52, 0.52, 256 * 100)).dout)
+    assert measure.worst(dnl) == pytest.approx(sign * 0.64, abs=0.02)
+    spikes = set(np.nonzero(np.abs(dnl) > 0.3)[0] + 1)
+    assert spikes == ({48, 207} if sign > 0 else {47, 208})
+
+
+def test_ideal_ramp_dnl_is_flat():
+    codes = Pipeline(ModelParams.ideal()).convert(np.linspace(-0.52, 0.52, 256 * 100)).dout
+    dnl, inl = measure.ramp_linearity(codes)
+    assert np.max(np.abs(dnl)) < 0.02 and np.max(np.abs(inl)) < 0.02
