@@ -266,7 +266,20 @@ run of the synthesised control take over 17 minutes. The benches use a 1 ns step
 
 **A capture edge the testbench cannot see.** Capturing the stage-2 count on p1 rising instead of falling still
 passes the Icarus testbench, because both edges lie inside t2's valid window (195 to 394 ns for a sample at
-94 ns) and only the margin differs. No run shows this slip yet.
+94 ns) and only the margin differs. The logic bench against the model passes it too (failures = 0 on the RTL
+and the synthesised netlist), although it holds each code only inside its window and drives junk outside it:
+the rising edge at 200 ns counts the same sample's t2 and no word changes. Timing sees the slip. With tb's input
+delays the flow finds -6.84 ns of hold slack on stage2_count and stops with RSZ-0060 after 101 hold buffers. A
+stopped flow prints no figure, so the planted fault stage2_on_p1_rising stays a listed miss.
+
+**Reset released under an unknown gated clock.** The reset test of the logic bench found 19 unknown output bits
+on the synthesised netlist where p1 had been high since power-up. The clock gate's latch had never been open, so
+the gated clock was unknown in the kit's models, and the code and wake-up registers left reset asynchronously
+under it. In silicon no clock edge occurs at that release, so this is pessimism of the models, but an unknown
+word at start-up is not acceptable in the bench. The wake-up registers are now reset by the pd synchroniser's
+last stage and the code registers by a two-flop synchroniser on rst_n, so each leaves reset on a p1 edge while
+the gate is shut. This costs two flops and five inverters (1297 against 1257 um2), and the wake-up timing is the
+same (wakeup at tt 1.37 us with no bad valid code).
 
 ## Place and route
 
