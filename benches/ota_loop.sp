@@ -242,13 +242,6 @@ echo "loop_gain_mdac1_db = $&g0_dm1"
 echo "gain_db = $&gain1"
 let f = 10^(gbw1/20)
 echo "gbw_mhz = $&f"
-
-* differential loops as measured, for the model bench, which checks their sign and gain itself
-echo "loop_gain_mdac2_db = $&g0_dm2"
-echo "phase_1khz_dm_mdac1_deg = $&t0_dm1"
-echo "phase_1khz_dm_mdac2_deg = $&t0_dm2"
-echo "phase_fc_dm_mdac1_deg = $&ph_dm1"
-echo "phase_fc_dm_mdac2_deg = $&ph_dm2"
 .endc
 
 .end
