@@ -108,13 +108,13 @@ def comparators(run):
 
 
 def loop_deck():
-    """ota_loop.sp with the amplify noise commands at the end of its control block, so that both share a netlist."""
-    deck = (spice.ROOT / "benches/ota_loop.sp").read_text()
-    noise = (spice.ROOT / "benches/model/amplify_noise.sp").read_text()
-    match = re.search(r"^\.control\n(.*?)^\.endc", noise, re.M | re.S)
-    if deck.count("\n.endc") != 1 or not match:
-        raise BenchError("ota_loop.sp or amplify_noise.sp has no single control block")
-    return deck.replace("\n.endc", "\n" + match.group(1) + ".endc")
+    """ota_loop.sp's circuit under the model's own control block, loop.sp."""
+    circuit = (spice.ROOT / "benches/ota_loop.sp").read_text().split("\n", 1)[1]
+    if circuit.count("\n.control\n") != 1:
+        raise BenchError("ota_loop.sp has no single control block")
+    circuit = circuit.split("\n.control\n", 1)[0]
+    title, control = (spice.ROOT / "benches/model/loop.sp").read_text().split("\n", 1)
+    return f"{title}\n{circuit}\n{control}"
 
 
 def loops_and_amplify_noise(run):

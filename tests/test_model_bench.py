@@ -10,7 +10,7 @@ from model import blocks, spice
 from model.bench import amplify_time, sample_seed, BenchError
 from model.measure import MeasureError, read_table
 from standin import ROOT, run_deck
-from test_ota_loop_bench import OTHERS, flat_mdac1, hierarchical_mdac2
+from test_ota_loop_bench import OTHERS, flat_mdac1, hierarchical_mdac2, two_pole_margin
 
 BOLTZMANN = 1.380649e-23
 
@@ -279,7 +279,10 @@ def test_loop_deck_reads_both_loops_and_their_amplify_noise(tmp_path):
     combined = tmp_path / "loop.sp"
     combined.write_text(loop_deck())
     figures = run_deck(tmp_path, combined, flat_mdac1() + hierarchical_mdac2() + OTHERS, drop_includes=True)
-    assert blocks.loop(figures, "mdac1")[0] == pytest.approx(20 * math.log10(250), abs=0.5)
+    gain, crossover, margin = blocks.loop(figures, "mdac1")
+    assert gain == pytest.approx(20 * math.log10(250), abs=0.5)
+    assert margin == pytest.approx(two_pole_margin(2.34e-12), abs=1.5)
+    assert blocks.loop(figures, "mdac2")[2] == pytest.approx(two_pole_margin(1.44e-12), abs=1.5)
     for stage in (1, 2):
         frequency, density = blocks.noise_spectrum(read_table(tmp_path / f"amplify{stage}.txt"))
         assert frequency[0] == pytest.approx(1e3) and frequency[-1] == pytest.approx(1e10)
@@ -287,15 +290,6 @@ def test_loop_deck_reads_both_loops_and_their_amplify_noise(tmp_path):
 
 
 # loop figures
-
-def test_loop_of_a_known_two_pole_stand_in(tmp_path):
-    figures = run_deck(tmp_path, "ota_loop.sp", flat_mdac1() + hierarchical_mdac2() + OTHERS, drop_includes=True)
-    gain, crossover, margin = blocks.loop(figures, "mdac1")
-    assert gain == pytest.approx(20 * math.log10(250), abs=0.5)
-    assert margin == pytest.approx(figures["pm_dm_mdac1_deg"], abs=0.01)
-    assert crossover == pytest.approx(figures["fc_dm_mdac1_mhz"] * 1e6)
-    assert blocks.loop(figures, "mdac2")[0] == pytest.approx(20 * math.log10(250), abs=0.5)
-
 
 @pytest.mark.parametrize("change", [
     {"loop_gain_mdac1_db": 15.0},

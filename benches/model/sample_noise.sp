@@ -45,11 +45,11 @@ set wr_singlescale
 set wr_vecnames
 
 * .noise leaves its integrated plot current and its spectrum in the one before
-noise v(sample1) vcm dec 20 1k 100g
+noise v(sample1) vcm dec 10 1k 100g
 setplot previous
 wrdata sample1.txt onoise_spectrum
 
-noise v(sample2) vcm dec 20 1k 100g
+noise v(sample2) vcm dec 10 1k 100g
 setplot previous
 wrdata sample2.txt onoise_spectrum
 .endc
