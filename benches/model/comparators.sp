@@ -9,8 +9,8 @@
 * 30 mV input was decided either way from one clock to the next; with Gear at the default trtol
 * the steps through the regeneration were long enough that decisions dithered over 20 to 30 mV
 * about the trip. The 1e12 ohm paths to ground keep the held and precharged nodes from slowing
-* every Newton step. At 125 C and -40 C KLU took 40 Newton iterations a time point where Sparse
-* takes 4 (100 s against 9 s for two clocks at slow_hot), so the deck asks for Sparse.
+* every Newton step. For two clocks at slow_hot KLU took 53,000 Newton iterations where Sparse
+* takes 1,000 (100 s against 9 s), and at slow_cold it was slow too, so the deck asks for Sparse.
 .option method=gear trtol=1 rshunt=1e12 sparse
 
 vdd vdd 0 {vdd}
