@@ -281,6 +281,34 @@ last stage and the code registers by a two-flop synchroniser on rst_n, so each l
 the gate is shut. This costs two flops and five inverters (1297 against 1257 um2), and the wake-up timing is the
 same (wakeup at tt 1.37 us with no bad valid code).
 
+## Model
+
+**B-source inputs stalled the comparator deck.** The model's comparator deck first fed its ramps through
+behavioural sources, and 20 ns took 13,700 Newton iterations. Linear E and V sources took 388, so the deck feeds
+its inputs that way.
+
+**The trapezoidal rule flipped StrongARM decisions.** In the comparator deck a constant 30 mV input was decided
+either way from clock to clock with 10 and 50 ns clocks, while 100 mV read the same every time. Gear at the
+default trtol still dithered over 20 to 30 mV, and Gear with trtol = 1 gave one clean transition per ramp, so the
+deck runs that way. The comparator bench and the whole-ADC benches still use the trapezoidal rule and were not
+checked for this.
+
+**KLU stalled on the comparator deck at 125 C.** Two clocks took 53,000 iterations and 100 s at slow_hot, against
+1,000 iterations and 9 s with Sparse, so the deck asks for Sparse.
+
+**.noise would not run on the loop circuit.** It needs an AC magnitude on its input source and `delete all`
+after the deck's save list, or ngspice reports that no data was saved. Its noise plot is not always named
+noise1, so the spectrum is read with `setplot previous`.
+
+**mdac2's differential margin reads above 90 deg** (90.8 deg at tt), more than a two-pole loop can have, because
+a zero of its loop lifts the phase. The model takes 90 deg, the single-pole loop, and params.json keeps the
+measured value.
+
+**A nominal run's comparator spread is the ramp's step.** Without mismatch the eight comparator instances read
+a spread of about 1.1 mV, which is the 2 mV step of the trip ramp and not an offset. The mismatch samples read
+2.9 to 10.3 mV (stage) and 4.0 to 11.6 mV (flash) at slow_hot from six and eight instances, so the spread is a
+coarse estimate.
+
 ## Place and route
 
 The conversion control goes through the stock OpenROAD flow on sky130hd (`flow/orfs.sh`, `make flow`), timed at
