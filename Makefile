@@ -108,7 +108,7 @@ PLOTS_NOTE = signoff sim signoff/nailpipe.toml sine wakeup --corner tt, commit $
 power-split: all
 	signoff sim signoff/nailpipe.toml power_split --corner tt --out build/power_split
 
-plots: doc/sine_spectrum.png doc/wakeup_codes.png doc/mdac1.png
+plots: doc/sine_spectrum.png doc/wakeup_codes.png doc/model_linearity.png doc/mdac1.png
 
 $(PLOTS_RUN)/commit.txt:
 	commit=$$(git describe --always --dirty) && \
@@ -120,6 +120,18 @@ doc/sine_spectrum.png: $(PLOTS_RUN)/commit.txt model/plots.py
 
 doc/wakeup_codes.png: $(PLOTS_RUN)/commit.txt model/plots.py
 	$(PYTHON) -m model.plots wakeup $(PLOTS_RUN)/spec/wakeup/tt $@ --vdd 1.8 --run "$(PLOTS_NOTE)"
+
+# the model's ramp with the parameters of its first mismatch sample at slow_hot (about 4 minutes)
+MODEL_RUN ?= build/plots_model
+MODEL_NOTE = signoff sim signoff/nailpipe.toml model --corner slow_hot --samples 1, commit $$(cat $(MODEL_RUN)/commit.txt), mdac1 extracted
+
+$(MODEL_RUN)/commit.txt:
+	commit=$$(git describe --always --dirty) && \
+	signoff sim signoff/nailpipe.toml model --corner slow_hot --samples 1 --out $(MODEL_RUN) && \
+	echo $$commit > $@
+
+doc/model_linearity.png: $(MODEL_RUN)/commit.txt model/plots.py model/pipeline.py
+	$(PYTHON) -m model.plots linearity $(MODEL_RUN)/spec/model/slow_hot_sample_1 $@ --run "$(MODEL_NOTE)"
 
 # mdac1 layout: Magic draws it from layout/mdac1.tcl with the kit's device generators
 

@@ -1,12 +1,13 @@
 """Datasheet plots from the runs that `make plots` makes."""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import measure
+from model import measure, pipeline
 
 RECORD = 64
 SIGNAL_BIN = 29
@@ -86,20 +87,45 @@ def wakeup(folder, vdd, run, path):
     _save(plt, figure, axes, run, path)
 
 
+def linearity(folder, run, path):
+    """DNL and INL of the model from a slow noiseless ramp, with the parameters and draw of a model bench run."""
+    try:
+        data = json.loads((Path(folder) / "params.json").read_text())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"cannot read the run's params.json: {error}") from error
+    params = pipeline.ModelParams.from_dict(data)
+    seed = None if params.extra.get("nominal", True) else params.seed
+    ramp = np.linspace(-0.52, 0.52, 256 * 64)
+    dnl, inl = measure.ramp_linearity(pipeline.Pipeline(params, seed=seed).convert(ramp).dout)
+
+    plt, figure, axes = _figure()
+    axes.plot(np.arange(1, 255), dnl, label=f"DNL, worst {measure.worst(dnl):+.2f} LSB")
+    axes.plot(np.arange(1, 256), inl, label=f"INL, worst {measure.worst(inl):+.2f} LSB")
+    axes.set_xlim(0, 255)
+    axes.set_xlabel("code")
+    axes.set_ylabel("LSB")
+    draw = "nominal" if seed is None else f"mismatch seed {seed}"
+    axes.set_title(f"Model at {params.corner}, {draw}, noiseless ramp")
+    axes.legend(loc="upper right", fontsize=8)
+    _save(plt, figure, axes, run, path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["spectrum", "wakeup"])
-    parser.add_argument("folder", help="the run folder that holds codes.txt")
+    parser.add_argument("kind", choices=["spectrum", "wakeup", "linearity"])
+    parser.add_argument("folder", help="the run folder that holds codes.txt, or params.json for linearity")
     parser.add_argument("png")
-    parser.add_argument("--vdd", type=float, required=True)
+    parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--run", required=True, help="the run that made the data, printed on the plot")
     args = parser.parse_args(argv)
     try:
         if args.kind == "spectrum":
             print(f"sndr_db = {spectrum(args.folder, args.vdd, args.run, args.png):.3f}")
-        else:
+        elif args.kind == "wakeup":
             wakeup(args.folder, args.vdd, args.run, args.png)
-    except measure.MeasureError as error:
+        else:
+            linearity(args.folder, args.run, args.png)
+    except (measure.MeasureError, pipeline.ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
