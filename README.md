@@ -91,7 +91,8 @@ figures equal the ones above. The two sines set this time, which is twice the 30
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem,
-Icarus Verilog, Yosys and Magic (KLayout only for the layout picture), and the SKY130 kit under `$PDK_ROOT`.
+Icarus Verilog, Yosys, Magic, OpenROAD with its flow scripts under `$FLOW_HOME`, and the SKY130 kit under
+`$PDK_ROOT`. KLayout writes the flow's GDS and draws the layout picture, and matplotlib draws the other plots.
 The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in `signoff/pending` with its reason.
 
@@ -103,7 +104,10 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | `make synth` | maps the conversion control onto sky130_fd_sc_hd and writes it as SPICE |
 | `make layout` | draws mdac1 in Magic from layout/mdac1.tcl and writes build/layout/mdac1.gds |
 | `make layout-png` | redraws doc/mdac1.png, the picture of that layout, with KLayout |
-| `make crossings` | runs each block's shortest bench at six corner crossings outside CI (about an hour on two cores) |
+| `make crossings` | runs each block's shortest bench at the five corner crossings outside CI (about an hour on two cores) |
+| `make flow` | places and routes the conversion control in the stock OpenROAD flow on sky130hd and prints its violations and slacks (about 4 minutes) |
+| `make plots` | runs the sine and wakeup benches at tt and redraws doc/sine_spectrum.png and doc/wakeup_codes.png from them (about 30 minutes) |
+| `make power-split` | runs the power bench with a sense source in each block's supply (about an hour on one core) |
 
 `.ci/run` installs what the project uses and runs `make test` in a clean clone.
 
@@ -113,11 +117,11 @@ that everything that failed is listed in `signoff/pending` with its reason.
 |---|---|
 | xschem/ | leaf cells: sampler, ota, comparator, ladder, bias, dac_unit, clock_gate |
 | spice/ | mdac1, mdac2, stage1, stage2, flash4, nailpipe, and the co-simulated conversion control |
-| rtl/ | conversion control, its testbench and its d_cosim wrapper |
-| flow/ | synthesis script and the netlist writer for the kit cells |
+| rtl/ | conversion control, its testbenches (its own reference, the model's vectors, reset) and its d_cosim wrapper |
+| flow/ | synthesis script, the netlist writer for the kit cells, and the OpenROAD flow script with its constraints |
 | benches/ | ngspice decks and their post scripts |
-| model/ | measurements on the output codes (the model of errors and noise is not built yet) |
+| model/ | the Python model of errors and noise, its bench, the logic's vectors, measurements on codes, and the datasheet plots |
 | signoff/ | configurations (nailpipe, and mdac1 as drawn), the copy of the specification's limits, open items, the corner crossings |
 | layout/ | Magic Tcl script of mdac1 |
-| doc/ | design review, design notes and the picture of the mdac1 layout |
-| tests/ | unit tests and planted faults |
+| doc/ | datasheet, design review, design notes and plots |
+| tests/ | unit tests, their cases and planted faults |
