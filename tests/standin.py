@@ -23,3 +23,26 @@ def run_deck(folder, deck, cells, drop_includes=False):
                             timeout=1200)
     (path.parent / "run.log").write_text(result.stdout + result.stderr)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}
+
+
+def clocked_comparator(trip):
+    """Edge-triggered stand-in comparator: its outputs latch high on clk rising where trip, a B-source expression of
+    its ports, is positive, and hold until the next rising edge."""
+    return f"""
+.subckt comparator inp inn refp refn clk outp outn vdd vss
+bd d vss v = ({trip}) > 0 ? 1 : 0
+s1 d m vss clk low_on
+cm m vss 10f
+bm mb vss v = v(m)
+s2 mb s clk vss high_on
+cs s vss 10f
+bp op vss v = v(s) > 0.5 ? v(vdd) : 0
+bn on vss v = v(s) > 0.5 ? 0 : v(vdd)
+rp op outp 1k
+rn on outn 1k
+cp outp vss 20f
+cn outn vss 20f
+.model high_on sw vt=0.9 vh=0.01 ron=100 roff=1e12
+.model low_on sw vt=-0.9 vh=0.01 ron=100 roff=1e12
+.ends comparator
+"""

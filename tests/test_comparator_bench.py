@@ -2,31 +2,15 @@
 
 import pytest
 
-from standin import ROOT, run_deck
+from standin import ROOT, clocked_comparator, run_deck
 
 
-def clocked_comparator(offset_mid, offset_low, offset_high):
-    """Edge-triggered comparator whose trip lies offset_* above the tap difference, by input common mode."""
+def common_mode_comparator(offset_mid, offset_low, offset_high):
+    """Stand-in whose trip lies offset_* above the tap difference, by input common mode, beside the ladder."""
     ladder = (ROOT / "build/xschem/ladder.spice").read_text()
-    return ladder + f"""
-.subckt comparator inp inn refp refn clk outp outn vdd vss
-bd d vss v = ((v(inp) - v(inn)) - (v(refp) - v(refn))
-+ - ((v(inp) + v(inn)) / 2 < 0.893 ? {offset_low} : ((v(inp) + v(inn)) / 2 > 0.907 ? {offset_high} : {offset_mid}))) > 0 ? 1 : 0
-s1 d m vss clk low_on
-cm m vss 10f
-bm mb vss v = v(m)
-s2 mb s clk vss high_on
-cs s vss 10f
-bp op vss v = v(s) > 0.5 ? v(vdd) : 0
-bn on vss v = v(s) > 0.5 ? 0 : v(vdd)
-rp op outp 1k
-rn on outn 1k
-cp outp vss 20f
-cn outn vss 20f
-.model high_on sw vt=0.9 vh=0.01 ron=100 roff=1e12
-.model low_on sw vt=-0.9 vh=0.01 ron=100 roff=1e12
-.ends comparator
-"""
+    common_mode = "(v(inp) + v(inn)) / 2"
+    offset = f"({common_mode} < 0.893 ? {offset_low} : ({common_mode} > 0.907 ? {offset_high} : {offset_mid}))"
+    return ladder + clocked_comparator(f"(v(inp) - v(inn)) - (v(refp) - v(refn)) - {offset}")
 
 
 @pytest.mark.parametrize("offsets, worst", [
@@ -35,12 +19,12 @@ cn outn vss 20f
     ((0.5e-3, 0.15, -0.12), 150.0),
 ])
 def test_comparator_bench_takes_the_worst_common_mode(tmp_path, offsets, worst):
-    figures = run_deck(tmp_path, "comparator.sp", clocked_comparator(*offsets))
+    figures = run_deck(tmp_path, "comparator.sp", common_mode_comparator(*offsets))
     assert figures["threshold_error_mv"] == pytest.approx(worst, abs=0.15)
     assert 0 < figures["t_decide_ns"] < 1
 
 
 def test_comparator_bench_gives_no_figure_for_a_dead_comparator(tmp_path):
-    figures = run_deck(tmp_path, "comparator.sp", clocked_comparator(1e-3, 0.3, 0.3).replace(
+    figures = run_deck(tmp_path, "comparator.sp", common_mode_comparator(1e-3, 0.3, 0.3).replace(
         "bp op vss v = v(s) > 0.5 ? v(vdd) : 0", "bp op vss v = 0"))
     assert "threshold_error_mv" not in figures

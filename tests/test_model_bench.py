@@ -9,7 +9,7 @@ import pytest
 from model import blocks, spice
 from model.bench import amplify_time, sample_seed, BenchError
 from model.measure import MeasureError, read_table
-from standin import ROOT, run_deck
+from standin import ROOT, clocked_comparator, run_deck
 from test_ota_loop_bench import OTHERS, flat_mdac1, hierarchical_mdac2, two_pole_margin
 
 BOLTZMANN = 1.380649e-23
@@ -101,25 +101,8 @@ def test_spread_is_the_sample_standard_deviation():
 
 
 def offset_comparator():
-    """Edge-triggered comparator whose trip lies 2 mV + 0.02 (refp - 0.9 V) above refp - refn, 2 mV + 0.625 k mV."""
-    return """
-.subckt comparator inp inn refp refn clk outp outn vdd vss
-bd d vss v = ((v(inp) - v(inn)) - (v(refp) - v(refn)) - 2m - 0.02 * (v(refp) - 0.9)) > 0 ? 1 : 0
-s1 d m vss clk low_on
-cm m vss 10f
-bm mb vss v = v(m)
-s2 mb s clk vss high_on
-cs s vss 10f
-bp op vss v = v(s) > 0.5 ? v(vdd) : 0
-bn on vss v = v(s) > 0.5 ? 0 : v(vdd)
-rp op outp 1k
-rn on outn 1k
-cp outp vss 20f
-cn outn vss 20f
-.model high_on sw vt=0.9 vh=0.01 ron=100 roff=1e12
-.model low_on sw vt=-0.9 vh=0.01 ron=100 roff=1e12
-.ends comparator
-"""
+    """Stand-in whose trip lies 2 mV + 0.02 (refp - 0.9 V) above refp - refn, 2 mV + 0.625 k mV."""
+    return clocked_comparator("(v(inp) - v(inn)) - (v(refp) - v(refn)) - 2m - 0.02 * (v(refp) - 0.9)")
 
 
 def test_comparator_deck_finds_each_instance_trip(tmp_path):
