@@ -104,7 +104,7 @@ PLOTS_NOTE = signoff sim signoff/nailpipe.toml sine wakeup --corner tt, commit $
 
 .PHONY: plots power-split
 
-# power by block at tt, recorded in the datasheet (about 40 minutes on one core)
+# power by block at tt, recorded in the datasheet (about 10 minutes on one core)
 power-split: all
 	signoff sim signoff/nailpipe.toml power_split --corner tt --out build/power_split
 
@@ -121,13 +121,13 @@ doc/sine_spectrum.png: $(PLOTS_RUN)/commit.txt model/plots.py
 doc/wakeup_codes.png: $(PLOTS_RUN)/commit.txt model/plots.py
 	$(PYTHON) -m model.plots wakeup $(PLOTS_RUN)/spec/wakeup/tt $@ --vdd 1.8 --run "$(PLOTS_NOTE)"
 
-# the model's ramp with the parameters of its first mismatch sample at slow_hot (about 4 minutes)
+# the model's ramp with the parameters of the first of two mismatch samples at slow_hot (about 6 minutes)
 MODEL_RUN ?= build/plots_model
-MODEL_NOTE = signoff sim signoff/nailpipe.toml model --corner slow_hot --samples 1, commit $$(cat $(MODEL_RUN)/commit.txt), mdac1 extracted
+MODEL_NOTE = signoff sim signoff/nailpipe.toml model --corner slow_hot --samples 2, commit $$(cat $(MODEL_RUN)/commit.txt), mdac1 extracted
 
 $(MODEL_RUN)/commit.txt:
 	commit=$$(git describe --always --dirty) && \
-	signoff sim signoff/nailpipe.toml model --corner slow_hot --samples 1 --out $(MODEL_RUN) && \
+	signoff sim signoff/nailpipe.toml model --corner slow_hot --samples 2 --out $(MODEL_RUN) && \
 	echo $$commit > $@
 
 doc/model_linearity.png: $(MODEL_RUN)/commit.txt model/plots.py model/pipeline.py

@@ -1,26 +1,29 @@
-"""Write a copy of a SPICE level with a zero-volt sense source in each instance's supply and reference nodes.
+"""Write a copy of a SPICE level with a 1 mOhm sense resistor in each instance's supply and reference nodes.
 
-The power bench includes the copy; the product netlist carries no sense sources.
+The power split bench includes the copy; the product netlist carries no sense resistors. A zero-volt source would
+read the current directly, but each one adds a branch current that must converge, and they made the run about
+ten times slower.
 """
 
 import re
 import sys
 
 NODES = ("vdd", "vrefp", "vrefn")
+SENSE_OHMS = "1m"
 
 
 def sense(text, nodes=NODES):
-    """Feed each listed node of each x instance through v_sense_<node>_<instance>."""
+    """Feed each listed node of each x instance through r_sense_<node>_<instance>."""
     lines = text.splitlines()
-    out, sources = [], []
+    out, resistors = [], []
     index = 0
     while index < len(lines):
         line = lines[index]
         index += 1
         if not re.match(r"^x\w*\s", line, re.IGNORECASE):
             if line.lower().startswith(".ends"):
-                out.extend(sources)
-                sources = []
+                out.extend(resistors)
+                resistors = []
             out.append(line)
             continue
         card = [line]
@@ -35,11 +38,11 @@ def sense(text, nodes=NODES):
             if renamed != card:
                 found = True
                 card = renamed
-                sources.append(f"v_sense_{node}_{instance} {node} {private} 0")
+                resistors.append(f"r_sense_{node}_{instance} {node} {private} {SENSE_OHMS}")
         if not found:
             raise ValueError(f"{instance} has none of the nodes {', '.join(nodes)}")
         out.extend(card)
-    if sources:
+    if resistors:
         raise ValueError("an instance lies outside any .subckt")
     return "\n".join(out) + "\n"
 

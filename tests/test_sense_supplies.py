@@ -23,15 +23,15 @@ def test_each_instance_gets_its_own_supply_and_reference_nodes():
     text = sense(LEVEL)
     assert "xone a b vdd_xone vss one" in text
     assert "+ vrefp_xtwo vrefn_xtwo vdd_xtwo vss two" in text
-    assert "v_sense_vdd_xone vdd vdd_xone 0" in text
-    assert "v_sense_vrefp_xtwo vrefp vrefp_xtwo 0" in text
-    assert "v_sense_vrefp_xone" not in text
+    assert "r_sense_vdd_xone vdd vdd_xone 1m" in text
+    assert "r_sense_vrefp_xtwo vrefp vrefp_xtwo 1m" in text
+    assert "r_sense_vrefp_xone" not in text
     assert "r1 c vss 1k" in text
 
 
 def test_sense_sources_stay_inside_the_subcircuit():
     lines = sense(LEVEL).splitlines()
-    assert lines.index(".ends top") > max(n for n, line in enumerate(lines) if line.startswith("v_sense"))
+    assert lines.index(".ends top") > max(n for n, line in enumerate(lines) if line.startswith("r_sense"))
 
 
 def test_a_node_name_that_only_starts_like_the_supply_is_left_alone():

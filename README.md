@@ -107,7 +107,7 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | `make crossings` | runs each block's shortest bench at the five corner crossings outside CI (about an hour on two cores) |
 | `make flow` | places and routes the conversion control in the stock OpenROAD flow on sky130hd and prints its violations and slacks (about 4 minutes) |
 | `make plots` | runs the sine and wakeup benches at tt and redraws doc/sine_spectrum.png and doc/wakeup_codes.png from them (about 30 minutes) |
-| `make power-split` | runs the power bench with a sense source in each block's supply (about an hour on one core) |
+| `make power-split` | runs the power bench with a sense resistor in each block's supply and reference nodes and prints each block's power (about 10 minutes) |
 
 `.ci/run` installs what the project uses and runs `make test` in a clean clone.
 
