@@ -397,6 +397,13 @@ Sparse run but settling at tt (1.378 against 1.36 mV) and pd_current. pd_current
 is met in CI. The comparators still hold 27 x 41 of the roughly 2,000 devices, so a cheaper comparator is where a
 cycle can get cheaper next.
 
+**Zero-volt sense sources made the power split crawl.** With a zero-volt source in the supply and reference nodes
+of each block, the 12-cycle power run had not finished after 80 minutes, against 7 minutes for the plain top
+level, and a 4-cycle copy was still running after 27 minutes. Each source adds a branch current that Newton must
+converge, and the supply branches carry the sharp currents of 27 latches and the logic. A 1 mOhm resistor in each
+node drops about 1 uV and adds no branch, and the split now runs in 9.6 minutes. Its blocks add up to 1.1135 mW
+against 1.1136 mW from the supply sources.
+
 **The first code after wake-up is off at fast_hot.** With its first level on the first sample flagged valid,
 dc_levels read 4.4 LSB at fast_hot: the first code was 8 against an ideal 4, and every other code lay within
 1 LSB. The bench measures linearity in steady conversion, so its first level is back two samples later, and
