@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := sampler ota comparator ladder bias dac_unit clock_gate
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists sim test clean crossings
+.PHONY: all netlists sim test unit-test clean crossings
 
 all: netlists cosim synth layout
 
@@ -39,10 +39,20 @@ crossings: all
 		-j 2 --out build/crossings/pd_current || status=1; \
 	exit $$status
 
-# signoff on each configuration, then the logic testbenches and the unit tests
+# signoff on each configuration, with the logic testbenches and the unit tests beside it
+# The unit tests run while signoff's last long simulations leave cores idle, and their log is printed at the end.
 test: all
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
-	$(MAKE) logic-test logic-gate-test
+	@mkdir -p build
+	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1 ) & tests=$$!; \
+	status=0; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) ;; *) signoff run $$config || { status=1; break; };; esac; \
+	done; \
+	wait $$tests || status=1; \
+	cat build/unit-test.log; \
+	exit $$status
+
+unit-test: logic-test logic-gate-test
 	$(PYTHON) -m pytest -q tests
 
 clean:

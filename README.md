@@ -34,59 +34,45 @@ word.
 
 ## Results
 
-Every figure below comes from ngspice at the specification's corners (tt 27 C 1.8 V; slow_hot ss 125 C 1.71 V;
-slow_cold ss -40 C 1.71 V; fast_hot ff 125 C 1.89 V). mdac1 is drawn in Magic (doc/mdac1.png), and every bench
-that contains stage 1 simulates its extracted netlist; every other block is its schematic. One run made the
-figures of the first table: `signoff run signoff/nailpipe.toml -j 7` in a copy of the work tree at commit 6c48fb4
-on 2026-12-21, every bench at every corner and mismatch sample, with the KLU solver. The Source column says which
-netlist a row's figure comes from.
+Every figure below comes from one run, the clean-clone CI run of commit 84244bb on 2026-12-21 (`CI=true bash
+.ci/run` with an empty HOME), which ran `signoff run` on each configuration with the KLU solver. Its corners are
+tt (27 C, 1.8 V), slow_hot (ss, 125 C, 1.71 V), slow_cold (ss, -40 C, 1.71 V), fast_hot (ff, 125 C, 1.89 V) and
+fast_low_hot (ff, 125 C, 1.71 V). mdac1 is drawn in Magic (doc/mdac1.png), and every bench that contains stage 1
+simulates its extracted netlist; every other block is its schematic. doc/datasheet.md gives every row at every
+corner with the netlist behind it, the plots and the power by block.
 
-| Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot |
-|---|---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 47.69 | | | |
-| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | 48.57 | | | |
-| dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | extracted mdac1 | 0.467 | 0.467 | 0.467 | 0.467 |
-| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.47, 0.47, 0.93, 0.67, 0.80 | | | |
-| dc_end_codes, end codes against 4 and 251 | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 |
-| settling, stage-1 residue error | at most 2 mV | extracted mdac1 | 0.21 | 0.76 | 0.05 | 0.88 |
-| pm_dm, OTA differential loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 67.2 | 70.1 | 67.3 | 66.7 |
-| pm_cm, OTA common-mode loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 100.1 | 101.9 | 100.8 | 101.0 |
-| wakeup, release to first good valid code | at most 2 us | extracted mdac1 | 1.37 | 1.37 | 1.37 | 1.37 |
-| wakeup_code, settled code against the ideal one | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 |
-| wakeup_valid_codes, valid codes over 1 LSB off | 0 | extracted mdac1 | 0 | 0 | 0 | 0 |
-| bias_startup, to within 2% of the final current | at most 1 us | schematic | 0.051 | 0.058 | 0.056 | 0.374 |
-| pd_current, supply and reference current in power-down | at most 10 uA | extracted mdac1 | | | | 9.17 |
-| power at 5 MS/s, control as kit cells | at most 7 mW | extracted mdac1 | 1.11 | | | |
-| ota_loop_gain, mdac1 loop gain at 1 kHz | at least 60 dB | extracted mdac1 | 59.4 | 57.2 | 59.6 | 52.3 |
-| settling_cm, stage-1 output common mode against vcm | at most 10 mV | extracted mdac1 | 8.1 | 16.8 | 7.7 | 17.0 |
-| sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | schematic | 86.4 | 118.4 | 156.9 | 69.8 |
-| comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | schematic | 28.7 | 29.6 | 29.0 | 28.4 |
-| comparator_decision, 1 mV input | at most 3 ns | schematic | 1.42 | 2.04 | 2.10 | 1.21 |
-
-Every row of the specification that this run judges is met at the four CI corners, but settling misses at the
-crossing of fast transistors, 1.71 V and 125 C outside CI (2.49 mV, see below). ota_loop_gain misses at every corner but slow_cold,
-settling_cm at the hot corners, and comparator_threshold in its shifted common-mode cases (0.27 to 1.09 mV with the
-input pair at 0.9 V). pd_current meets its limit with 0.8 uA to spare. It read 3.86 uA at commit e4193a8, and a copy
-of the bench with a sense source in each block's supply read 4.03 uA both before and after the wake-up change, so
-most of the rise follows the state in which the operating point starts ten flash latches, some with internal nodes
-above the supply (signoff/pending). The model, the logic's bench against the model and the OpenROAD flow
-are not built yet, and their rows are open. `signoff/pending` lists every open item with its reason.
+The logic and flow rows run once, with no corner: Icarus has none, and the flow times the kit's slow Liberty
+view (ss, -40 C, 1.60 V) and its fast one (ff, -40 C, 1.95 V) itself. Every row of the specification is met at
+the four older corners. At fast_low_hot settling misses (2.46 mV, the static error of mdac1's 45.8 dB of loop
+gain) and both margins are void, because the common-mode loops have 17.8 and 18.8 dB at 1 kHz, under the 20 dB
+that ota_loop asks before it trusts a margin (68.2 and 102.5 deg from the phase at crossover). The
+OTA's output stage has too little headroom at 1.71 V and 125 C with fast transistors, and these rows stay open
+until it is resized. Of the project's own rows, ota_loop_gain misses at every corner (45.8 to 59.6 dB),
+settling_cm at the hot corners, and comparator_threshold in its shifted common-mode cases (0.27 to 1.09 mV with
+the input pair at 0.9 V). pd_current reads 7.18 uA, against 9.17 uA in the run at commit 6c48fb4. The logic
+netlist gained two reset synchronisers in between, and the figure follows the state in which the operating point
+starts ten flash latches, some with internal nodes above the supply (signoff/pending). The planted logic fault
+stage2_on_p1_rising is not caught (below). `signoff/pending` lists every open item with its reason.
 
 `signoff run signoff/mdac1.toml` judges mdac1 as drawn: zero DRC errors in the KLayout deck and in Magic's full
-rules, an LVS match against spice/mdac1.sp and the leaf schematics, mdac1's own differential margin on its
-extracted netlist (67.2, 70.1, 67.3 and 66.7 deg at tt, slow_hot, slow_cold and fast_hot), and the planted layout
-fault caught by LVS (SIGNOFF PASS, 2026-12-21). Six corner crossings outside CI (`make crossings`) are recorded in
-doc/design_notes.md, with their misses in signoff/pending.
+rules, an LVS match against spice/mdac1.sp and the leaf schematics, and the planted layout fault caught by LVS.
+mdac1's own differential margin on its extracted netlist reads 67.2, 70.1, 67.3 and 66.7 deg at tt, slow_hot,
+slow_cold and fast_hot and is void at fast_low_hot, so that configuration ends SIGNOFF OPEN. Five corner
+crossings outside CI (`make crossings`) are recorded in doc/design_notes.md, with their misses in signoff/pending.
 
-ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop, which asks for Sparse
-because KLU finds no operating point with the extracted mdac1. In this run, with up to eight simulations sharing
-the eight cores, the benches took these times: sine at tt 30 minutes and at 10 MS/s 29, dc_levels 10 to 11
-minutes a run, comparator 8 to 12 minutes (three common modes), wakeup 4 to 6 minutes, power 4 minutes, settling
-1.5 minutes, pd_current 1 minute, and ota_loop, bias_startup and sampler under a minute each. mdac1.toml takes
-about 2 minutes. The extracted mdac1 made the sine at tt about 7 minutes longer than the schematic did, and the
-whole run took 52 minutes. `.ci/run` on a clean clone of commit 0c4375e with an empty HOME took 60 minutes:
-mdac1.toml 2 minutes, nailpipe's spec check 52 minutes, its planted fault 79 s, and the unit tests 5 minutes. Its
-figures equal the ones above. The two sines set this time, which is twice the 30 minutes that CI aims at.
+Four planted faults are caught: miller_cap_decimal (pm_dm), ladder_segment_decimal (model_sndr, 42.2 and 42.6 dB
+at slow_hot), stage1_count_undelayed (logic_bench) and, in mdac1.toml, unit_on_wrong_side (LVS).
+stage2_on_p1_rising, the stage-2 count captured on p1 rising, is not: both edges of p1 lie inside t2's valid
+window, so every word stays the same, and the flow stops on its hold violation instead of printing a figure.
+
+ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop and the model's loop and
+comparator decks, which ask for Sparse. In the CI run, with eight simulations sharing the eight cores, the
+benches took these times a run: sine at tt 48 minutes and at 10 MS/s 47, dc_levels 16 to 18 minutes,
+comparator 17 to 20 minutes (three common modes), wakeup 14 to 15 minutes, model 7 to 8 minutes at a nominal run
+and 3.5 to 6 at a mismatch sample, power 7 minutes, settling 3 to 4 minutes, flow 4 minutes, pd_current and
+ota_loop 1 to 2 minutes, and bias_startup, sampler and logic under a minute. CITIME
+The two sines, which run one after the other in the queue, set this time, and CI is far from the 30 minutes that
+it aims at.
 
 ## Building and testing
 
@@ -99,7 +85,8 @@ that everything that failed is listed in `signoff/pending` with its reason.
 | Command | What it does |
 |---|---|
 | `make sim` | builds the netlists and the logic, runs the whole ADC at the typical corner and prints its SNDR at 5 and 10 MS/s (about 30 minutes) |
-| `make test` | runs `signoff run` on each configuration in `signoff/`, the logic testbenches and the unit tests |
+| `make test` | runs `signoff run` on each configuration in `signoff/`, with `make unit-test` beside it, and prints the unit tests' log at the end |
+| `make unit-test` | the logic testbenches and the unit tests (about 8 minutes) |
 | `make logic-test` | the conversion control's self-checking Icarus testbench |
 | `make synth` | maps the conversion control onto sky130_fd_sc_hd and writes it as SPICE |
 | `make layout` | draws mdac1 in Magic from layout/mdac1.tcl and writes build/layout/mdac1.gds |
