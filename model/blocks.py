@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.measure import MeasureError, rising_curve
 
 STAGE_K = (-5, -3, -1, 1, 3, 5)
 FLASH_K = tuple(range(-7, 8))
@@ -157,14 +157,7 @@ def thresholds(taps):
 
 def integrated_rms(frequency, density):
     """rms of a noise density (V/sqrt(Hz)) over its frequency span, by the trapezoidal rule on the power."""
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.ndim != 1 or len(frequency) < 2:
-        raise MeasureError("frequency and density differ in length or are too short")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasureError("the noise spectrum holds a value that is not finite")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequency does not rise")
+    frequency, density = rising_curve(frequency, density, "frequency", "density")
     if np.any(density < 0):
         raise MeasureError("a noise density is negative")
     power = density ** 2

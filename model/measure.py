@@ -210,19 +210,25 @@ def residue_gain_error(vin, d, residue, vref):
     return float(slope - 1)
 
 
+def rising_curve(x, y, x_name, y_name, least=2):
+    """x and y as equal one-dimensional float arrays of at least least points, all finite, with x rising."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if x.shape != y.shape or x.ndim != 1 or len(x) < least:
+        raise MeasureError(f"{x_name} and {y_name} differ in length or are too short")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{x_name} or {y_name} holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{x_name} does not rise")
+    return x, y
+
+
 def settling_time_constant(time, value, final=None, upper=0.5, lower=0.01):
     """Time constant of a settling step from the log of its remaining error.
 
     The error against the final value (the last sample unless given) is fitted where it lies between upper and
     lower parts of the step, so neither the start nor the noise floor of the tail weighs in.
     """
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.ndim != 1 or len(time) < 3:
-        raise MeasureError("time and value differ in length or are too short")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasureError("the step holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not rise")
+    time, value = rising_curve(time, value, "time", "value", 3)
     final = value[-1] if final is None else float(final)
     step = final - value[0]
     if step == 0:
