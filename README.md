@@ -60,19 +60,27 @@ mdac1's own differential margin on its extracted netlist reads 67.2, 70.1, 67.3 
 slow_cold and fast_hot and is void at fast_low_hot, so that configuration ends SIGNOFF OPEN. Five corner
 crossings outside CI (`make crossings`) are recorded in doc/design_notes.md, with their misses in signoff/pending.
 
-Four planted faults are caught: miller_cap_decimal (pm_dm), ladder_segment_decimal (model_sndr, 42.2 and 42.6 dB
-at slow_hot), stage1_count_undelayed (logic_bench) and, in mdac1.toml, unit_on_wrong_side (LVS).
-stage2_on_p1_rising, the stage-2 count captured on p1 rising, is not: both edges of p1 lie inside t2's valid
-window, so every word stays the same, and the flow stops on its hold violation instead of printing a figure.
+Three planted faults are caught: ladder_segment_decimal (model_sndr 42.2 to 42.6 dB in its six samples),
+stage1_count_undelayed (logic_bench) and, in mdac1.toml, unit_on_wrong_side (LVS). miller_cap_decimal aims at
+pm_dm, which already misses at fast_low_hot, so signoff cannot see it turn the row from pass to fail; it was
+caught with the four older corners. stage2_on_p1_rising, the stage-2 count captured on p1 rising, is not caught:
+both edges of p1 lie inside t2's valid window, so every word stays the same, and the flow stops on its hold
+violation instead of printing a figure. Both stand in signoff/pending. The CI run ended SIGNOFF FAIL because the
+line for miller_cap_decimal was not there yet; it was added after the run.
 
 ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop and the model's loop and
 comparator decks, which ask for Sparse. In the CI run, with eight simulations sharing the eight cores, the
 benches took these times a run: sine at tt 48 minutes and at 10 MS/s 47, dc_levels 16 to 18 minutes,
 comparator 17 to 20 minutes (three common modes), wakeup 14 to 15 minutes, model 7 to 8 minutes at a nominal run
 and 3.5 to 6 at a mismatch sample, power 7 minutes, settling 3 to 4 minutes, flow 4 minutes, pd_current and
-ota_loop 1 to 2 minutes, and bias_startup, sampler and logic under a minute. CITIME
-The two sines, which run one after the other in the queue, set this time, and CI is far from the 30 minutes that
-it aims at.
+ota_loop 1 to 2 minutes, and bias_startup, sampler and logic under a minute. The whole `.ci/run` took 6637 s
+(111 minutes) and stopped after signoff, so the unit tests did not run in it: mdac1.toml 3 minutes, nailpipe's
+spec check 95 minutes and its planted faults 12 minutes (the model fault's six model runs). Other simulations of
+this work ran beside it on one to three cores for about a third of that time. Signoff queues the 10 MS/s sine, a stretch row,
+among the last runs, so it ran alone for its last 20 minutes. That is close to CI's limit of 120 minutes and
+nearly four times the 30 minutes that CI aims at. `make test` now runs the unit tests (9 minutes alone) beside
+signoff; that change and the pending line for miller_cap_decimal came after the run and have not been through
+CI yet.
 
 ## Building and testing
 
