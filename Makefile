@@ -12,7 +12,7 @@ all: netlists cosim synth layout
 
 netlists: $(NETLISTS) build/power/nailpipe.sp
 
-# the power bench's copy of the top level, with a sense source in each block's supply and reference nodes
+# the power split bench's copy of the top level, with a sense resistor in each block's supply and reference nodes
 build/power/nailpipe.sp: spice/nailpipe.sp benches/sense_supplies.py
 	@mkdir -p build/power
 	$(PYTHON) benches/sense_supplies.py $< $@
