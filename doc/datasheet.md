@@ -119,7 +119,6 @@ the loop bench does not trust; the phase at crossover gives the figure in parent
 | comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | schematic | 28.7 | 29.6 | 29.0 | 28.4 | 29.2 |
 | comparator_decision, 1 mV input | at most 3 ns | schematic | 1.42 | 2.04 | 2.10 | 1.21 | 1.40 |
 
-
 The rows that miss stand in signoff/pending with their reasons. At fast_low_hot the OTA's output-stage loads run
 at about 0.5 V of overdrive and keep about 0.58 V across them at the top of the residue, so the OTA gain falls
 to 62.2 dB, mdac1's loop gain to 45.8 dB and its common-mode loop gain to 17.8 dB. That leaves settling 2.46 mV
