@@ -41,9 +41,10 @@ crossings: all
 
 # signoff on each configuration, with the logic testbenches and the unit tests beside it
 # The unit tests run while signoff's last long simulations leave cores idle, and their log is printed at the end.
+# The line calls make by name, not as $(MAKE), because make -n runs a line with $(MAKE) and would start signoff.
 test: all
 	@mkdir -p build
-	( $(MAKE) --no-print-directory unit-test > build/unit-test.log 2>&1 ) & tests=$$!; \
+	( make --no-print-directory unit-test > build/unit-test.log 2>&1 ) & tests=$$!; \
 	status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) ;; *) signoff run $$config || { status=1; break; };; esac; \
