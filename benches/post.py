@@ -15,11 +15,9 @@ def run_codes(name="codes.txt"):
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SystemExit("SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    table = measure.read_table(Path(folder) / name)
     vdd = float(vdd)
-    period = measure.clock_period(table, vdd)
-    # outputs change just after p1 rises, so each word is read three quarters into its cycle
-    return table, vdd, period, measure.sample_codes(table, period, 0.75 * period, vdd)
+    table, period, codes = measure.read_codes(Path(folder) / name, vdd)
+    return table, vdd, period, codes
 
 
 def fail(message):

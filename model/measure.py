@@ -65,6 +65,14 @@ def sample_codes(table, period, offset, vdd, first=0):
     return times, codes, flags, settled_at
 
 
+def read_codes(path, vdd):
+    """(table, clock period, sampled codes) of a whole-ADC run's wrdata file with p1, dout and valid."""
+    table = read_table(path)
+    period = clock_period(table, vdd)
+    # outputs change just after p1 rises, so each word is read three quarters into its cycle
+    return table, period, sample_codes(table, period, 0.75 * period, vdd)
+
+
 def last_valid_record(codes, flags, count):
     """The last count codes of the final unbroken run of codes flagged valid."""
     codes = np.asarray(codes)

@@ -33,10 +33,7 @@ def _save(plt, figure, axes, run, path):
 
 
 def _codes(folder, vdd):
-    table = measure.read_table(Path(folder) / "codes.txt")
-    period = measure.clock_period(table, vdd)
-    # outputs change just after p1 rises, so each word is read three quarters into its cycle
-    return table, period, measure.sample_codes(table, period, 0.75 * period, vdd)
+    return measure.read_codes(Path(folder) / "codes.txt", vdd)
 
 
 def spectrum(folder, vdd, run, path):
