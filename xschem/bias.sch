@@ -106,8 +106,8 @@ C {lab_pin.sym} 200 400 0 0 {name=l41 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 240 430 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 400 0 1 {name=l43 sig_type=std_logic lab=vss}
 T {cascode gate: a tap of the same divider} -100 510 0 0 0.3 0.3 {}
-T {vcas = 0.23 vdd, so the pair gets 0.14 vdd} -60 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RV3 W=0.35 L=43.0 model=res_high_po spiceprefix=X mult=1}
+T {vcas = 0.29 vdd, so the pair gets 0.14 vdd} -60 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=RV3 W=0.35 L=54.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 1 {name=l44 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 0 630 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l46 sig_type=std_logic lab=vss}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 20 830 0 1 {name=l54 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} -20 800 0 0 {name=l55 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 770 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l57 sig_type=std_logic lab=vdd}
-T {divider: vcmi = 0.37 vdd} 160 845 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 220 800 0 0 {name=RV1 W=0.35 L=117.8 model=res_high_po spiceprefix=X mult=1}
+T {divider: vcmi = 0.43 vdd, room for pair and cascode at ff} 160 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 220 800 0 0 {name=RV1 W=0.35 L=106.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 770 0 1 {name=l58 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} 220 830 0 1 {name=l59 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 200 800 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 440 800 0 0 {name=RV2 W=0.35 L=26.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 440 800 0 0 {name=RV2 W=0.35 L=25.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 770 0 1 {name=l61 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 440 830 0 1 {name=l62 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 420 800 0 0 {name=l63 sig_type=std_logic lab=vss}
