@@ -2,11 +2,124 @@
 
 namespace eval ota {
     variable pitch 0.7
-    variable terms {}
-    variable columns [dict create]
-    variable blocked {}
-    variable labels {}
     variable width 140.0
+    variable terms {}
+    variable tracks [dict create]
+    variable spans [dict create]
+}
+
+# Channels from the bottom of the cell up: nfets under the output nfets,
+# pfets over the output pfets, caps under the capacitors, pair_low and
+# pair_high under and over the input quads, loads under the first-stage loads
+# and resistors under the resistor row. Each row is a net, its track (0 at the
+# bottom of the channel) and its metal4 column, or - for a net that stays in
+# the channel. A net has the same column in every channel.
+#
+# Outputs take the lowest tracks and ctl the highest, over a supply track.
+# inp and inn run only above the capacitors, outp and outn only below them.
+# ctl, vcmfb, sc1, sc2, sp1 and sp2 keep their columns 3 um or more from the
+# columns of p1, p1b, p2, p2b, pd and pdb.
+dict set ota::tracks nfets {
+    outp    0    5.5
+    outn    1    6.5
+    rep     2  124.0
+    cm1     3  125.0
+    x1      4  126.0
+    x2      5  127.0
+    p2b     6   60.0
+    sp1     7   65.0
+    p1      8    7.5
+    sp2     9   66.0
+    sc1    10   67.0
+    sc2    11   68.0
+    vcmo   12  128.0
+    p2     13   61.0
+    vcmfb  14  129.0
+    pd     15  132.0
+    vss    16    2.5
+    ctl    17   69.0
+}
+dict set ota::tracks pfets {
+    outp    0    5.5
+    outn    1    6.5
+    rep     2  124.0
+    vcmfb   3  129.0
+    p2      4   61.0
+    sp1     5   65.0
+    p1b     6    8.5
+    sp2     7   66.0
+    sc1     8   67.0
+    sc2     9   68.0
+    vcmo   10  128.0
+    p2b    11   60.0
+    pdb    12  133.0
+    vdd    13  139.0
+    ctl    14   69.0
+}
+dict set ota::tracks caps {
+    outp    0    5.5
+    outn    1    6.5
+    sp1     2   65.0
+    sc1     3   67.0
+    z1      4  130.0
+    z2      5  131.0
+    sp2     6   66.0
+    sc2     7   68.0
+    ctl     8   69.0
+}
+
+# The pair's two channels mirror each other, so inp and inn see the same
+# neighbours over both.
+dict set ota::tracks pair_low {
+    tail    0   62.0
+    c1      1   70.0
+    inp     2    3.5
+    c2      3   71.0
+    inn     4    7.5
+    x1      5  126.0
+    vcas    6   72.0
+    x2      7  127.0
+    vdd     8  139.0
+    ibias   9   73.0
+    nb     10   74.0
+}
+dict set ota::tracks pair_high {
+    tail    0   62.0
+    c2      1   71.0
+    inn     2    7.5
+    c1      3   70.0
+    inp     4    3.5
+    x2      5  127.0
+    vcas    6   72.0
+    x1      7  126.0
+    vdd     8  139.0
+    ibias   9   73.0
+    ad     10   75.0
+    vcmfb  11  129.0
+}
+dict set ota::tracks loads {
+    vss     0    2.5
+    x1      1  126.0
+    cm1     2  125.0
+    x2      3  127.0
+    nb      4   74.0
+    atail   5      -
+    ad      6   75.0
+    rep     7  124.0
+    vcmfb   8  129.0
+    vcmo    9  128.0
+}
+dict set ota::tracks resistors {
+    cm1     0  125.0
+    x1      1  126.0
+    vss     2    2.5
+    z1      3  130.0
+    vcmo    4  128.0
+    rep     5  124.0
+    x2      6  127.0
+    z2      7  131.0
+    vcmfb   8  129.0
+    vdd     9  139.0
 }
 
 # A terminal: metal2 (or metal4) from (x, y) to the net's track in a channel
@@ -30,7 +143,20 @@ proc ota::ring {model wf l nf} {
     return [list $x $y]
 }
 
-# Transistor with its drain, gate, source and body taken to channel ch on side
+# Half height of a transistor row: the tallest ring, or for pfets its well,
+# rounded up to 50 nm
+proc ota::half {specs} {
+    set h 0.0
+    foreach spec $specs {
+        lassign $spec name model wf l nf
+        lassign [ota::ring $model $wf $l $nf] rx ry
+        if {[string match *pfet* $model]} {set ry [expr {$ry + 0.18}]}
+        set h [expr {max($h, $ry)}]
+    }
+    return [expr {ceil(round($h * 1e6) / 5e4) * 0.05}]
+}
+
+# Transistor with its drain, gate, source and body taken to a channel on side
 # dir (1 up, -1 down): source strips exit left, drain strips right
 proc ota::fet {spec x y dir ch} {
     lassign $spec name model wf l nf nets
@@ -70,10 +196,9 @@ proc ota::fet {spec x y dir ch} {
     set y_b [ring_rail $d [expr {$dir > 0 ? "top" : "bottom"}] [expr {$x + 0.4}] [expr {$x + 0.8}]]
     via1 [expr {$x + 0.6}] $y_b
     ota::term $bn $ch [expr {$x + 0.6}] $y_b
-    return [list $rx $ry]
 }
 
-# MIM capacitor, top plate (metal4) and bottom plate (metal3) to channel ch
+# MIM capacitor, top plate (metal4) and bottom plate (metal3) to a channel
 proc ota::cap {spec x y dir ch} {
     lassign $spec name w top bottom
     set saved [units]
@@ -87,7 +212,6 @@ proc ota::cap {spec x y dir ch} {
     set x_top [expr {$x + $w / 2.0 - 1.23}]
     set y_top [expr {$y + $dir * ($w / 2.0 + 0.14 - 0.2)}]
     ota::term $top $ch $x_top $y_top m4
-    lappend ota::blocked $x_top
 
     # the bottom plate's via sits on a tongue outside the top plate
     set x_bottom [expr {$x - $w / 2.0 - 0.3}]
@@ -96,7 +220,6 @@ proc ota::cap {spec x y dir ch} {
     rect m3 [expr {$x_bottom - 0.3}] [expr {$edge - $dir * 0.1}] [expr {$x_bottom + 0.3}] [expr {$y_bottom + $dir * 0.3}]
     via2 $x_bottom $y_bottom
     ota::term $bottom $ch $x_bottom $y_bottom
-    return [list [expr {$w / 2.0 + 0.93}] [expr {$w / 2.0 + 0.2}]]
 }
 
 # res_high_po serpentine of nx kit segments of length l, both ends and the
@@ -133,7 +256,6 @@ proc ota::res {spec x y dir ch} {
     pad mcon $tx $ty 0.17
     via1 $tx $ty
     ota::term $body $ch $tx $ty
-    return [list $rx $ry]
 }
 
 # A row of devices from x0: kind fet, cap or res; centres on y, or bottoms
@@ -185,139 +307,262 @@ proc ota::row {kind specs x0 y dir ch {gap 1.4}} {
     return $x
 }
 
-# Tracks: one metal3 line a net in each channel, from its leftmost to its
-# rightmost terminal or column
-proc ota::route {ch_y stubs pool_right pool_any height} {
-    variable pitch
+# A list of units a and b in ABBA order, n of each
+proc ota::abba {n} {
+    set units {}
+    for {set i 0} {$i < 2 * $n} {incr i} {
+        lappend units [expr {$i % 4 == 0 || $i % 4 == 3 ? "a" : "b"}]
+    }
+    return $units
+}
 
-    # nets per channel, in order of first use
-    set nets [dict create]
+# Height a channel takes: its tracks at the pitch
+proc ota::depth {ch} {
+    set top 0
+    foreach {net k column} [dict get $ota::tracks $ch] {set top [expr {max($top, $k + 1)}]}
+    return [expr {$top * $ota::pitch}]
+}
+
+# One channel from its table: drops from the terminals, a metal3 track from
+# the leftmost terminal or column to the rightmost, via3 onto the column
+proc ota::channel {ch y0} {
+    set table [dict get $ota::tracks $ch]
+    set listed {}
+    foreach {net k column} $table {lappend listed $net}
     foreach t $ota::terms {
-        lassign $t net ch
-        if {![dict exists $nets $ch]} {dict set nets $ch {}}
-        if {$net ni [dict get $nets $ch]} {dict lappend nets $ch $net}
+        lassign $t net tch
+        if {$tch eq $ch && $net ni $listed} {error "$net has a terminal in channel $ch but no track"}
     }
 
-    # Outputs at the bottom of a channel and ctl at its top, under a supply
-    # track where there is one, so that the sense nets share no track edge
-    # with the outputs or the clocks
-    dict for {ch list} $nets {
-        set first {}
-        set middle {}
-        set last {}
-        foreach net $list {
-            if {$net in {outp outn}} {
-                lappend first $net
-            } elseif {$net in {vdd vss} && "ctl" in $list} {
-                lappend last $net
-            } elseif {$net ne "ctl"} {
-                lappend middle $net
+    foreach {net k column} $table {
+        set y [expr {$y0 + $k * $ota::pitch}]
+        set xs {}
+        foreach t $ota::terms {
+            lassign $t tnet tch x y_term layer
+            if {$tnet ne $net || $tch ne $ch} continue
+            lappend xs $x
+            if {$layer eq "m4"} {
+                vwire m4 $x $y_term $y 0.4
+                via3 $x $y
+            } else {
+                vwire m2 $x $y_term $y 0.3
+                via2 $x $y
             }
         }
-        if {"ctl" in $list} {lappend last ctl}
-        dict set nets $ch [concat $first $middle $last]
-    }
+        if {$xs eq {}} {error "track of $net in channel $ch has no terminal"}
 
-    # channels a net uses, and its track in each
-    set used [dict create]
-    set track [dict create]
-    dict for {ch list} $nets {
-        set k 0
-        foreach net $list {
-            dict lappend used $net $ch
-            dict set track $ch $net [expr {[dict get $ch_y $ch] + $k * $pitch}]
-            incr k
+        # close neighbours on one track share their via pads
+        set sorted [lsort -real $xs]
+        foreach xa [lrange $sorted 0 end-1] xb [lrange $sorted 1 end] {
+            if {$xb - $xa < 0.9} {hwire m2 $y $xa $xb 0.37}
         }
-        puts "channel $ch at [dict get $ch_y $ch]: $list"
+        if {$column ne "-"} {
+            lappend xs $column
+            via3 $column $y
+            dict lappend ota::spans $net $y
+        }
+
+        # a track whose pads sit close together still needs the metal3 minimum area
+        set x_lo [tcl::mathfunc::min {*}$xs]
+        set x_hi [tcl::mathfunc::max {*}$xs]
+        if {$x_hi - $x_lo < 0.7} {
+            set x_mid [expr {($x_lo + $x_hi) / 2.0}]
+            set x_lo [expr {$x_mid - 0.35}]
+            set x_hi [expr {$x_mid + 0.35}]
+        }
+        hwire m3 $y $x_lo $x_hi 0.38
+    }
+}
+
+# Column of each net that has one, the same in every channel
+proc ota::columns {} {
+    set seen [dict create]
+    dict for {ch table} $ota::tracks {
+        foreach {net k column} $table {
+            if {[dict exists $seen $net] && [dict get $seen $net] ne $column} {
+                error "$net has two columns"
+            }
+            dict set seen $net $column
+        }
+    }
+    return [dict filter $seen value {[0-9]*}]
+}
+
+# The rules that the tables keep for the CMFB nets, the outputs and the inputs
+proc ota::check {columns cap_y1 cap_y2} {
+    set quiet {ctl vcmfb sc1 sc2 sp1 sp2}
+    set clocks {p1 p1b p2 p2b pd pdb}
+    dict for {net x} $columns {
+        if {$net ni $quiet} continue
+        foreach clock $clocks {
+            if {[dict exists $columns $clock] && abs([dict get $columns $clock] - $x) < 3.0} {
+                error "column of $net within 3 um of the column of $clock"
+            }
+        }
     }
 
-    # columns for nets in more than one channel or with a port
-    set span [dict create]
-    dict for {net chs} $used {
-        set ys {}
-        foreach ch $chs {lappend ys [dict get $track $ch $net]}
-        dict set span $net $ys
+    dict for {ch table} $ota::tracks {
+        set order {}
+        foreach {net k column} $table {lappend order [list $k $net]}
+        set order [lsort -integer -index 0 $order]
+        if {[llength [lsort -unique -integer [lmap row $order {lindex $row 0}]]] < [llength $order]} {
+            error "two nets share a track in channel $ch"
+        }
+        set order [lmap row $order {lindex $row 1}]
+        set outputs [lsearch -all -inline -regexp $order {^out[pn]$}]
+        if {[lrange $order 0 [llength $outputs]-1] ne $outputs} {error "outputs of channel $ch are not at its bottom"}
+        if {"ctl" in $order} {
+            set supply [expr {"vdd" in $order || "vss" in $order}]
+            if {[lindex $order end] ne "ctl" || ($supply && [lindex $order end-1] ni {vdd vss})} {
+                error "ctl is not at the top of channel $ch over its supply track"
+            }
+        }
     }
+
+    dict for {net ys} $ota::spans {
+        if {$net in {inp inn} && [tcl::mathfunc::min {*}$ys] < $cap_y2} {error "$net has a track under the capacitors"}
+        if {$net in {outp outn} && [tcl::mathfunc::max {*}$ys] > $cap_y1} {error "$net has a track over the capacitors"}
+    }
+}
+
+# The amplifier, from the bottom up: channel nfets, output nfets (drivers,
+# replica driver, switches), output pfets, channel pfets, channel caps,
+# capacitors, channel pair_low, input and cascode quads, channel pair_high,
+# channel loads, loads and replica amplifier, channel resistors, resistors.
+proc ota_cell {stubs} {
+    set lvt_n sky130_fd_pr__nfet_01v8_lvt
+    set lvt_p sky130_fd_pr__pfet_01v8_lvt
+    set svt_n sky130_fd_pr__nfet_01v8
+    set x0 10.0
+    set pitch $ota::pitch
+
+    # output stage units, each a side: W, L, fingers, count
+    set driver {6 1 1 6}
+    set load {2 1 1 6}
+    set replica_load {2 1 1}
+
+    cellname create mdac1_ota
+    load mdac1_ota
+    units microns
+
+    # output nfets: the replica driver beside the drivers, ABBA
+    lassign $driver w l nf count
+    set md1 [list MD1 $lvt_n $w $l $nf {outp x1 vss vss}]
+    set md2 [list MD2 $lvt_n $w $l $nf {outn x2 vss vss}]
+    set row1 [list [list MRD $lvt_n $w $l $nf {rep cm1 vss vss}]]
+    foreach unit [ota::abba $count] {
+        lappend row1 [expr {$unit eq "a" ? $md1 : $md2}]
+    }
+    lappend row1 [list SXn $lvt_n 1 0.15 1 {x1 p2b x2 vss}] [list SOn $lvt_n 2 0.35 1 {outp p2b outn vss}]
+
+    # output pfets: the replica load beside the loads, ABBA, gates on ctl
+    lassign $load w l nf count
+    set row2 [list [list MRP $lvt_p {*}$replica_load {rep vcmfb vdd vdd}]]
+    set mp1 [list MP1 $lvt_p $w $l $nf {outp ctl vdd vdd}]
+    set mp2 [list MP2 $lvt_p $w $l $nf {outn ctl vdd vdd}]
+    foreach unit [ota::abba $count] {
+        lappend row2 [expr {$unit eq "a" ? $mp1 : $mp2}]
+    }
+    lappend row2 [list SOp $lvt_p 4 0.35 1 {outp p2 outn vdd}]
+
+    # CMFB switches, the nfet of each in the lower row and its pfet above
+    set switches {
+        SA1 sp1 p1 outp   SA2 sp2 p1 outn   SB1 sc1 p1 ctl   SB2 sc2 p1 ctl
+        SC1 sp1 p2 vcmo   SC2 sp2 p2 vcmo   SD1 sc1 p2 vcmfb SD2 sc2 p2 vcmfb
+        SE1 sp1 pd vcmo   SE2 sp2 pd vcmo   SF1 sc1 pd vcmfb SF2 sc2 pd vcmfb
+        SG1 outp pd vcmo  SG2 outn pd vcmo  SH ctl pd vcmfb
+    }
+    foreach {name a gate b} $switches {
+        set gateb [dict get {p1 p1b p2 p2b pd pdb} $gate]
+        lappend row1 [list ${name}n $lvt_n 0.5 0.35 1 [list $a $gate $b vss]]
+        lappend row2 [list ${name}p $lvt_p 1 0.35 1 [list $a $gateb $b vdd]]
+    }
+
+    set ch_nfets 0.6
+    set half1 [ota::half $row1]
+    set half2 [ota::half $row2]
+    set y1 [expr {$ch_nfets + [ota::depth nfets] + 1.2 + $half1}]
+    ota::row fet $row1 $x0 $y1 -1 nfets
+    set y2 [expr {$y1 + $half1 + 1.5 + $half2}]
+    ota::row fet $row2 $x0 $y2 1 pfets
+    set ch_pfets [expr {$y2 + $half2 + 1.2}]
+
+    # capacitors over their own channel
+    set caps {
+        {CS1 19.6 sp1 sc1} {CM1 9.8 outp ctl} {CC1 16 outp z1}
+        {CC2 16 outn z2} {CM2 9.8 outn ctl} {CS2 19.6 sp2 sc2}
+    }
+    set cap_h [expr {[tcl::mathfunc::max {*}[lmap cap $caps {lindex $cap 1}]] + 0.4}]
+    set ch_caps [expr {$ch_pfets + [ota::depth pfets] + 0.5}]
+    set cap_y [expr {$ch_caps + [ota::depth caps] + 1.2}]
+    ota::row cap $caps [expr {$x0 + 2.0}] $cap_y -1 caps 1.5
+    set ota::cap_y1 [expr {$cap_y - 0.5}]
+    set ota::cap_y2 [expr {$cap_y + $cap_h + 0.5}]
+
+    # input pair and cascodes, ABBA over BAAB; tail and replica amplifier pfets
+    set ch_pair_low [expr {$cap_y + $cap_h + 2.5}]
+    set m1 [list M1 $lvt_p 10 1 2 {c1 inp tail tail}]
+    set m2 [list M2 $lvt_p 10 1 2 {c2 inn tail tail}]
+    set mc1 [list MC1 $lvt_p 10 1 2 {x1 vcas c1 c1}]
+    set mc2 [list MC2 $lvt_p 10 1 2 {x2 vcas c2 c2}]
+    set mt [list MT $lvt_p 4 1 1 {tail ibias vdd vdd}]
+    set row3 [list $m1 $m2 $m2 $m1 $mc1 $mc2 $mc2 $mc1 $mt $mt \
+        [list MB $lvt_p 4 1 1 {ibias ibias vdd vdd}] [list MAB $lvt_p 1 1 1 {nb ibias vdd vdd}]]
+    set row4 [list $m2 $m1 $m1 $m2 $mc2 $mc1 $mc1 $mc2 $mt $mt \
+        [list MA3 $lvt_p 2 1 1 {ad ad vdd vdd}] [list MA4 $lvt_p 2 1 1 {vcmfb ad vdd vdd}]]
+    set half3 [ota::half $row3]
+    set half4 [ota::half $row4]
+    set y3 [expr {$ch_pair_low + [ota::depth pair_low] + 1.2 + $half3}]
+    ota::row fet $row3 $x0 $y3 -1 pair_low 1.8
+    set y4 [expr {$y3 + $half3 + 1.5 + $half4}]
+    ota::row fet $row4 $x0 $y4 1 pair_high 1.8
+    set ch_pair_high [expr {$y4 + $half4 + 1.2}]
+
+    # loads ABBA, replica amplifier nfets
+    set ml1 [list ML1 $lvt_n 8 2 1 {x1 cm1 vss vss}]
+    set ml2 [list ML2 $lvt_n 8 2 1 {x2 cm1 vss vss}]
+    set row5 [list $ml1 $ml2 $ml2 $ml1 \
+        [list MAN $svt_n 2 2 1 {nb nb vss vss}] [list MAT $svt_n 4 2 1 {atail nb vss vss}] \
+        [list MA1 $svt_n 4 1 1 {ad rep atail vss}] [list MA2 $svt_n 4 1 1 {vcmfb vcmo atail vss}]]
+    set half5 [ota::half $row5]
+    set ch_loads [expr {$ch_pair_high + [ota::depth pair_high] + 0.5}]
+    set y5 [expr {$ch_loads + [ota::depth loads] + 1.2 + $half5}]
+    ota::row fet $row5 $x0 $y5 -1 loads
+    set ch_resistors [expr {$y5 + $half5 + 1.2}]
+
+    # averaging and nulling resistors, their capacitors
+    set y6 [expr {$ch_resistors + [ota::depth resistors] + 1.2}]
+    set x_caps [ota::row res {
+        {RA1 40 30 cm1 x1 vss} {RZ1 4 2 x1 z1 vss} {RL 11 2 vcmo rep vss}
+        {RZ2 4 2 x2 z2 vss} {RA2 40 30 cm1 x2 vss}
+    } $x0 $y6 -1 resistors 2.0]
+    ota::row cap {{CA1 10 x1 cm1} {CA2 10 x2 cm1} {CD 16 vcmfb vdd}} $x_caps $y6 -1 resistors 2.0
+    set height [expr {round(($y6 + 40 + 5.46 + 1.5) * 2) / 2.0}]
+
+    # p2 and p2b come up from the bottom edge in metal2
     foreach stub $stubs {
         lassign $stub net side layer at
-        if {$side in {left right}} {dict lappend span $net $at}
-    }
-    set cols $ota::columns
-    set blocked $ota::blocked
-
-    # clock columns keep 3 um from the CMFB and first-stage columns, whose nets float
-    set quiet {ctl vcmfb sc1 sc2 sp1 sp2 x1 x2 cm1 rep}
-    set noisy {p1 p1b p2 p2b pd pdb}
-    dict for {c x} $cols {lappend blocked $x}
-    dict for {net ys} $span {
-        if {[dict exists $cols $net]} continue
-        if {[llength $ys] < 2 && [llength [dict get $used $net]] < 2} continue
-        set y1 [tcl::mathfunc::min {*}$ys]
-        set y2 [tcl::mathfunc::max {*}$ys]
-        set pool $pool_any
-        if {$y1 < $ota::cap_y2 && $y2 > $ota::cap_y1} {set pool $pool_right}
-        set found {}
-        foreach x $pool {
-            set free 1
-            foreach b $blocked {
-                if {abs($b - $x) < 0.95} {set free 0; break}
-            }
-            dict for {other x_other} $cols {
-                if {(($net in $noisy) && ($other in $quiet)) || (($net in $quiet) && ($other in $noisy))} {
-                    if {abs($x_other - $x) < 3.0} {set free 0; break}
-                }
-            }
-            if {$free} {set found $x; break}
-        }
-        if {$found eq {}} {error "no column left for $net"}
-        dict set cols $net $found
-        lappend blocked $found
-    }
-
-    # tracks and the wires onto them
-    dict for {ch list} $nets {
-        foreach net $list {
-            set y [dict get $track $ch $net]
-            set xs {}
-            foreach t $ota::terms {
-                lassign $t tnet tch x y0 layer
-                if {$tnet ne $net || $tch ne $ch} continue
-                lappend xs $x
-                if {$layer eq "m4"} {
-                    vwire m4 $x $y0 $y 0.4
-                    via3 $x $y
-                } else {
-                    vwire m2 $x $y0 $y 0.3
-                    via2 $x $y
-                }
-            }
-            # close neighbours on one track share their via pads
-            set sorted [lsort -real $xs]
-            foreach xa [lrange $sorted 0 end-1] xb [lrange $sorted 1 end] {
-                if {$xb - $xa < 0.9} {hwire m2 $y $xa $xb 0.37}
-            }
-            if {[dict exists $cols $net]} {
-                lappend xs [dict get $cols $net]
-                via3 [dict get $cols $net] $y
-            }
-            # a track whose pads sit close together still needs the metal3 minimum area
-            set x_lo [tcl::mathfunc::min {*}$xs]
-            set x_hi [tcl::mathfunc::max {*}$xs]
-            if {$x_hi - $x_lo < 0.7} {
-                set x_mid [expr {($x_lo + $x_hi) / 2.0}]
-                set x_lo [expr {$x_mid - 0.35}]
-                set x_hi [expr {$x_mid + 0.35}]
-            }
-            hwire m3 $y $x_lo $x_hi 0.38
+        if {$side eq "bottom"} {
+            ota::term $net [expr {$net eq "p2" ? "nfets" : "pfets"}] $at 0.0
         }
     }
 
-    # columns
-    dict for {net x} $cols {
-        if {![dict exists $span $net]} continue
-        set ys [dict get $span $net]
-        if {$net eq "vdd"} {lappend ys $height}
-        if {$net eq "vss"} {lappend ys [expr {$height - 1.0}]}
+    # tracks, then the columns from their lowest track or port to their highest
+    foreach {ch y} [list nfets $ch_nfets pfets $ch_pfets caps $ch_caps pair_low $ch_pair_low \
+            pair_high $ch_pair_high loads $ch_loads resistors $ch_resistors] {
+        ota::channel $ch $y
+        set channel_y($ch) $y
+    }
+    set columns [ota::columns]
+    ota::check $columns $ota::cap_y1 $ota::cap_y2
+    foreach stub $stubs {
+        lassign $stub net side layer at
+        if {$side in {left right}} {dict lappend ota::spans $net $at}
+    }
+    dict set ota::spans vdd [concat [dict get $ota::spans vdd] $height]
+    dict set ota::spans vss [concat [dict get $ota::spans vss] [expr {$height - 1.0}]]
+    dict for {net x} $columns {
+        set ys [dict get $ota::spans $net]
         vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
     }
 
@@ -331,13 +576,11 @@ proc ota::route {ch_y stubs pool_right pool_any height} {
                 hwire $layer $at 0.0 1.4 $w
                 tag $net $layer 0.2 $at
                 set x_via 1.0
-                set x_col [dict get $cols $net]
             }
             right {
                 hwire $layer $at [expr {$width - 2.0}] $width $w
                 tag $net $layer [expr {$width - 0.2}] $at
                 set x_via [expr {$width - 1.2}]
-                set x_col [dict get $cols $net]
             }
             top {
                 vwire $layer $at [expr {$height - 2.0}] $height $w
@@ -355,166 +598,23 @@ proc ota::route {ch_y stubs pool_right pool_any height} {
             m2 {via2 $x_via $at}
             m4 {via3 $x_via $at}
         }
-        hwire m3 $at $x_via $x_col 0.4
-        via3 $x_col $at
+        set x_column [dict get $columns $net]
+        hwire m3 $at $x_via $x_column 0.4
+        via3 $x_column $at
+    }
 
-        # a feeder must not run along a track of another net
-        dict for {ch list} $nets {
-            foreach other $list {
-                if {$other eq $net} continue
-                set y [dict get $track $ch $other]
-                set xs {}
-                foreach t $ota::terms {
-                    lassign $t tnet tch x
-                    if {$tnet eq $other && $tch eq $ch} {lappend xs $x}
-                }
-                if {[dict exists $cols $other]} {lappend xs [dict get $cols $other]}
-                set lo [tcl::mathfunc::min $x_via $x_col]
-                set hi [tcl::mathfunc::max $x_via $x_col]
-                if {abs($y - $at) < 0.75 && [tcl::mathfunc::max {*}$xs] > $lo - 0.8 \
-                        && [tcl::mathfunc::min {*}$xs] < $hi + 0.8} {
-                    error "feeder $net at $at runs along track $other in channel $ch"
-                }
-            }
+    # names that the benches probe, on their tracks in the lowest channel
+    foreach net {ctl vcmfb rep x1 x2 cm1} {
+        set xs {}
+        foreach t $ota::terms {
+            lassign $t tnet tch x
+            if {$tnet eq $net && $tch eq "nfets"} {lappend xs $x}
         }
-    }
-
-    # names that the benches probe
-    dict for {ch list} $nets {
-        foreach net $list {
-            if {$net in $ota::labels} {
-                set xs {}
-                foreach t $ota::terms {
-                    lassign $t tnet tch x
-                    if {$tnet eq $net && $tch eq $ch} {lappend xs $x}
-                }
-                tag $net m3 [expr {[tcl::mathfunc::min {*}$xs] + 0.4}] [dict get $track $ch $net]
-                set ota::labels [lsearch -all -inline -not $ota::labels $net]
-            }
+        foreach {tnet k column} [dict get $ota::tracks nfets] {
+            if {$tnet eq $net} {set y [expr {$ch_nfets + $k * $pitch}]}
         }
+        tag $net m3 [expr {[tcl::mathfunc::min {*}$xs] + 0.4}] $y
     }
-    return $cols
-}
-
-# The amplifier. Bottom to top: channel 0, output nfets (drivers, replica
-# driver, switches), output pfets, channel 2, capacitors, channel 3, input and
-# cascode quads, channel 4, loads and replica amplifier, channel 5, resistors.
-# Nets of the inputs stay above the capacitors and nets of the outputs below
-# them, so the summing nodes see no output track.
-proc ota_cell {stubs} {
-    set lvt_n sky130_fd_pr__nfet_01v8_lvt
-    set lvt_p sky130_fd_pr__pfet_01v8_lvt
-    set svt_n sky130_fd_pr__nfet_01v8
-    set x0 10.0
-    set ota::cap_y1 0
-    set ota::cap_y2 0
-
-    cellname create mdac1_ota
-    load mdac1_ota
-    units microns
-
-    # output nfets: the replica driver beside the drivers, ABBA
-    set md1 [list MD1 $lvt_n 6 1 1 {outp x1 vss vss}]
-    set md2 [list MD2 $lvt_n 6 1 1 {outn x2 vss vss}]
-    set row1 [list [list MRD $lvt_n 6 1 1 {rep cm1 vss vss}]]
-    foreach unit {a b b a a b b a a b b a} {
-        lappend row1 [expr {$unit eq "a" ? $md1 : $md2}]
-    }
-    lappend row1 [list SXn $lvt_n 1 0.15 1 {x1 p2b x2 vss}] [list SOn $lvt_n 2 0.35 1 {outp p2b outn vss}]
-    set switches {
-        SA1 sp1 p1 outp   SA2 sp2 p1 outn   SB1 sc1 p1 ctl   SB2 sc2 p1 ctl
-        SC1 sp1 p2 vcmo   SC2 sp2 p2 vcmo   SD1 sc1 p2 vcmfb SD2 sc2 p2 vcmfb
-        SE1 sp1 pd vcmo   SE2 sp2 pd vcmo   SF1 sc1 pd vcmfb SF2 sc2 pd vcmfb
-        SG1 outp pd vcmo  SG2 outn pd vcmo  SH ctl pd vcmfb
-    }
-    set bar {p1 p1b p2 p2b pd pdb}
-    set row2 [list [list MRP $lvt_p 2 1 1 {rep vcmfb vdd vdd}]]
-    set mp1 [list MP1 $lvt_p 2 1 1 {outp ctl vdd vdd}]
-    set mp2 [list MP2 $lvt_p 2 1 1 {outn ctl vdd vdd}]
-    foreach unit {a b b a a b b a a b b a} {
-        lappend row2 [expr {$unit eq "a" ? $mp1 : $mp2}]
-    }
-    lappend row2 [list SOp $lvt_p 4 0.35 1 {outp p2 outn vdd}]
-    foreach {name a gate b} $switches {
-        set gateb [dict get {p1 p1b p2 p2b pd pdb} $gate]
-        lappend row1 [list ${name}n $lvt_n 0.5 0.35 1 [list $a $gate $b vss]]
-        lappend row2 [list ${name}p $lvt_p 1 0.35 1 [list $a $gateb $b vdd]]
-    }
-
-    set pitch $ota::pitch
-    set ch0 0.6
-    set y1 [expr {$ch0 + 18 * $pitch + 1.2 + 3.9}]
-    ota::row fet $row1 $x0 $y1 -1 0
-    set y2 [expr {$y1 + 3.9 + 1.5 + 3.15}]
-    ota::row fet $row2 $x0 $y2 1 2
-    set ch2 [expr {$y2 + 3.15 + 1.2}]
-
-    # capacitors over their own channel
-    set ch6 [expr {$ch2 + 15 * $pitch + 0.5}]
-    set cap_y [expr {$ch6 + 9 * $pitch + 1.2}]
-    ota::row cap {
-        {CS1 19.6 sp1 sc1} {CM1 9.8 outp ctl} {CC1 16 outp z1}
-        {CC2 16 outn z2} {CM2 9.8 outn ctl} {CS2 19.6 sp2 sc2}
-    } [expr {$x0 + 2.0}] $cap_y -1 6 1.5
-    set ota::cap_y1 [expr {$cap_y - 0.5}]
-    set ota::cap_y2 [expr {$cap_y + 20.5}]
-
-    # input pair and cascodes, ABBA over BAAB; tail and replica amplifier pfets
-    set ch3 [expr {$cap_y + 20.0 + 2.5}]
-    set m1 [list M1 $lvt_p 10 1 2 {c1 inp tail tail}]
-    set m2 [list M2 $lvt_p 10 1 2 {c2 inn tail tail}]
-    set mc1 [list MC1 $lvt_p 10 1 2 {x1 vcas c1 c1}]
-    set mc2 [list MC2 $lvt_p 10 1 2 {x2 vcas c2 c2}]
-    set mt [list MT $lvt_p 4 1 1 {tail ibias vdd vdd}]
-    set row3 [list $m1 $m2 $m2 $m1 $mc1 $mc2 $mc2 $mc1 $mt $mt \
-        [list MB $lvt_p 4 1 1 {ibias ibias vdd vdd}] [list MAB $lvt_p 1 1 1 {nb ibias vdd vdd}]]
-    set row4 [list $m2 $m1 $m1 $m2 $mc2 $mc1 $mc1 $mc2 $mt $mt \
-        [list MA3 $lvt_p 2 1 1 {ad ad vdd vdd}] [list MA4 $lvt_p 2 1 1 {vcmfb ad vdd vdd}]]
-    set y3 [expr {$ch3 + 11 * $pitch + 1.2 + 6.15}]
-    ota::row fet $row3 $x0 $y3 -1 3 1.8
-    set y4 [expr {$y3 + 2 * 6.15 + 1.5}]
-    ota::row fet $row4 $x0 $y4 1 4 1.8
-    set ch4 [expr {$y4 + 6.15 + 1.2}]
-
-    # loads ABBA, replica amplifier nfets
-    set ml1 [list ML1 $lvt_n 8 2 1 {x1 cm1 vss vss}]
-    set ml2 [list ML2 $lvt_n 8 2 1 {x2 cm1 vss vss}]
-    set row5 [list $ml1 $ml2 $ml2 $ml1 \
-        [list MAN $svt_n 2 2 1 {nb nb vss vss}] [list MAT $svt_n 4 2 1 {atail nb vss vss}] \
-        [list MA1 $svt_n 4 1 1 {ad rep atail vss}] [list MA2 $svt_n 4 1 1 {vcmfb vcmo atail vss}]]
-    set ch7 [expr {$ch4 + 12 * $pitch + 0.5}]
-    set y5 [expr {$ch7 + 10 * $pitch + 1.2 + 4.9}]
-    ota::row fet $row5 $x0 $y5 -1 7
-    set ch5 [expr {$y5 + 4.9 + 1.2}]
-
-    # averaging and nulling resistors, their capacitors
-    set y6 [expr {$ch5 + 10 * $pitch + 1.2}]
-    set x_caps [ota::row res {
-        {RA1 40 30 cm1 x1 vss} {RZ1 4 2 x1 z1 vss} {RL 11 2 vcmo rep vss}
-        {RZ2 4 2 x2 z2 vss} {RA2 40 30 cm1 x2 vss}
-    } $x0 $y6 -1 5 2.0]
-    ota::row cap {{CA1 10 x1 cm1} {CA2 10 x2 cm1} {CD 16 vcmfb vdd}} $x_caps $y6 -1 5 2.0
-    set height [expr {round(($y6 + 40 + 5.46 + 1.5) * 2) / 2.0}]
-
-    # Fixed columns on the left: inp and inn run above the outputs and the
-    # phases below them, so the two columns at 7.5 never meet.
-    set ota::columns [dict create vss 2.5 inp 3.5 outp 5.5 outn 6.5 inn 7.5 p1 7.5 p1b 8.5 vdd 139.0]
-    set ota::labels {ctl vcmfb rep x1 x2 cm1}
-    set pool_right {}
-    for {set x 123.0} {$x < 138.5} {set x [expr {$x + 1.0}]} {lappend pool_right $x}
-    set pool_any {}
-    for {set x 60.0} {$x < 121.0} {set x [expr {$x + 1.0}]} {lappend pool_any $x}
-    set pool_any [concat $pool_any $pool_right]
-
-    # p2 and p2b come up from the bottom edge in metal2
-    foreach stub $stubs {
-        lassign $stub net side layer at
-        if {$side eq "bottom"} {
-            ota::term $net [expr {$net eq "p2" ? 0 : 2}] $at 0.0
-        }
-    }
-    set ch_y [dict create 0 $ch0 2 $ch2 6 $ch6 3 $ch3 4 $ch4 7 $ch7 5 $ch5]
-    ota::route $ch_y $stubs $pool_right $pool_any $height
 
     # grounded metal4 between the summing node columns and the capacitors,
     # tied to the highest ground stub beside them
@@ -526,7 +626,10 @@ proc ota_cell {stubs} {
     hwire m3 $y_tie 2.5 9.4 0.4
     via3 9.4 $y_tie
 
-    set width $ota::width
+    foreach ch [dict keys $ota::tracks] {
+        puts [format "channel %-9s at %7.2f: %s" $ch $channel_y($ch) \
+            [join [lmap {net k column} [dict get $ota::tracks $ch] {set net}]]]
+    }
     box values 0 0 [um $width] [um $height]
     set saved [units]
     units internal
