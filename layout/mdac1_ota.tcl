@@ -17,8 +17,13 @@ namespace eval ota {
 #
 # Outputs take the lowest tracks and ctl the highest, over a supply track.
 # inp and inn run only above the capacitors, outp and outn only below them.
-# ctl, vcmfb, sc1, sc2, sp1 and sp2 keep their columns 3 um or more from the
-# columns of p1, p1b, p2, p2b, pd and pdb.
+# The common-mode nets (ctl, vcmfb, sc1, sc2, sp1, sp2, rep, cm1) and the
+# first-stage outputs x1 and x2 lie on no track next to a clock (p1, p1b, p2,
+# p2b, pd, pdb), and their columns keep 3 um from the clock columns. In the
+# two channels that hold clocks, the clocks lie between vcmo and the supply
+# track, and sp1, sc1, sc2 and sp2 lie in mirror order. Note that rep and cm1
+# hold little charge, so a clock even two tracks from theirs over a long run
+# moves the output common mode; they stay at the bottom with the outputs.
 dict set ota::tracks nfets {
     outp    0    5.5
     outn    1    6.5
@@ -26,15 +31,15 @@ dict set ota::tracks nfets {
     cm1     3  125.0
     x1      4  126.0
     x2      5  127.0
-    p2b     6   60.0
-    sp1     7   65.0
-    p1      8    7.5
+    sp1     6   65.0
+    sc1     7   67.0
+    sc2     8   68.0
     sp2     9   66.0
-    sc1    10   67.0
-    sc2    11   68.0
-    vcmo   12  128.0
-    p2     13   61.0
-    vcmfb  14  129.0
+    vcmfb  10  129.0
+    vcmo   11  128.0
+    p2b    12   60.0
+    p1     13    7.5
+    p2     14   61.0
     pd     15  132.0
     vss    16    2.5
     ctl    17   69.0
@@ -44,13 +49,13 @@ dict set ota::tracks pfets {
     outn    1    6.5
     rep     2  124.0
     vcmfb   3  129.0
-    p2      4   61.0
-    sp1     5   65.0
-    p1b     6    8.5
+    sp1     4   65.0
+    sc1     5   67.0
+    sc2     6   68.0
     sp2     7   66.0
-    sc1     8   67.0
-    sc2     9   68.0
-    vcmo   10  128.0
+    vcmo    8  128.0
+    p2      9   61.0
+    p1b    10    8.5
     p2b    11   60.0
     pdb    12  133.0
     vdd    13  139.0
@@ -390,7 +395,7 @@ proc ota::columns {} {
 
 # The rules that the tables keep for the CMFB nets, the outputs and the inputs
 proc ota::check {columns cap_y1 cap_y2} {
-    set quiet {ctl vcmfb sc1 sc2 sp1 sp2}
+    set quiet {ctl vcmfb sc1 sc2 sp1 sp2 rep cm1 x1 x2}
     set clocks {p1 p1b p2 p2b pd pdb}
     dict for {net x} $columns {
         if {$net ni $quiet} continue
@@ -407,6 +412,13 @@ proc ota::check {columns cap_y1 cap_y2} {
         set order [lsort -integer -index 0 $order]
         if {[llength [lsort -unique -integer [lmap row $order {lindex $row 0}]]] < [llength $order]} {
             error "two nets share a track in channel $ch"
+        }
+        foreach lower [lrange $order 0 end-1] upper [lrange $order 1 end] {
+            lassign $lower k1 net1
+            lassign $upper k2 net2
+            if {$k2 == $k1 + 1 && (($net1 in $quiet && $net2 in $clocks) || ($net1 in $clocks && $net2 in $quiet))} {
+                error "$net1 and $net2 share a track edge in channel $ch"
+            }
         }
         set order [lmap row $order {lindex $row 1}]
         set outputs [lsearch -all -inline -regexp $order {^out[pn]$}]
