@@ -18,8 +18,7 @@ set switch_pfet  sky130_fd_pr__pfet_01v8_lvt
 set logic_nfet   sky130_fd_pr__nfet_01v8
 set logic_pfet   sky130_fd_pr__pfet_01v8_hvt
 
-# floorplan, um
-set cell_w 255.0
+# floorplan, um; the amplifier sets the width
 set array_x 14.0
 set array_y 91.0
 set pitch_x 13.7
@@ -27,6 +26,7 @@ set pitch_y 12.2
 set array_h [expr {3 * $pitch_y + 10.21}]
 set ota_x1 112.0
 set ota_y1 58.0
+set cell_w [expr {$ota_x1 + $ota::width + 3.0}]
 
 # left trunks
 set x_vss 3.0
@@ -68,7 +68,7 @@ set dac_y 2.0
 # supply rails; the top ones follow the amplifier's height
 set y_vdd_bottom 0.7
 set y_vss_bottom 1.5
-set x_ota_vdd 251.0
+set x_ota_vdd [expr {$ota_x1 + $ota::width - 1.0}]
 set x_ota_vss 114.5
 
 # Unit capacitors: a ring of dummies around two core rows of four. p and n
@@ -392,7 +392,8 @@ set units [dac_row]
 
 # The amplifier in a cell of its own, its ports on stubs at its edges: the
 # summing nodes between their grounded lines on the left, the phases from
-# the samplers' gate buses and the channel, the rest on the right.
+# the samplers' gate buses and the channel, the rest on the right, where the
+# amplifier places them over its input quads, lowest first.
 set stubs [list \
     {outn left m2 15.8} {outp left m2 16.6} \
     [list vss left m4 [expr {$y_shield_out - $ota_y1}]] \
@@ -403,10 +404,9 @@ set stubs [list \
     [list p1 left m2 [expr {[dict get $lower g_n] - $ota_y1}]] \
     [list p1b left m2 [expr {[dict get $lower g_pb] - $ota_y1}]] \
     {p2b bottom m2 6.4} {p2 bottom m2 8.0} \
-    {vcmo right m3 87.0} {ibias right m3 85.5} {pd right m3 84.0} {pdb right m3 82.5} \
-    {vcas right m3 81.0} \
+    {vcas right m3 -} {pdb right m3 -} {pd right m3 -} {ibias right m3 -} {vcmo right m3 -} \
     [list vdd top m4 [expr {$x_ota_vdd - $ota_x1}]] [list vss top m3 [expr {$x_ota_vss - $ota_x1}]]]
-lassign [ota_cell $stubs] ota_w ota_h
+lassign [ota_cell $stubs] ota_w ota_h ota_right
 load mdac1
 box values 0 0 0 0
 getcell mdac1_ota child 0 0 parent [um $ota_x1] [um $ota_y1]
@@ -447,9 +447,9 @@ vwire m3 $x_ota_vss $ota_y2 $y_vss_top 0.4
 via3 $x_ota_vss $y_vss_top
 
 # amplifier-only nets straight out to the right edge
-set right_nets {vcmo 145.0 ibias 143.5 pre 142.0 preb 140.5 vcas 139.0}
-foreach {net y} $right_nets {
-    hwire m3 $y $ota_x2 [expr {$cell_w - 0.2}] 0.4
+foreach {net stub} {vcmo vcmo ibias ibias pre pd preb pdb vcas vcas} {
+    set y_right($net) [expr {$ota_y1 + [dict get $ota_right $stub]}]
+    hwire m3 $y_right($net) $ota_x2 [expr {$cell_w - 0.2}] 0.4
 }
 vwire m2 118.4 $y_pab $ota_y1 0.3
 vwire m2 120.0 $y_pa $ota_y1 0.3
@@ -476,11 +476,11 @@ set ports [list \
     vrefp m3 $edge_x [dict get [lindex $units 0] vrefp] \
     vrefn m3 $edge_x [dict get [lindex $units 0] vrefn] \
     vcmi m3 $x_vcmi $edge_y \
-    vcmo m3 $edge_x 145.0 \
-    vcas m3 $edge_x 139.0 \
-    ibias m3 $edge_x 143.5 \
-    pre m3 $edge_x 142.0 \
-    preb m3 $edge_x 140.5 \
+    vcmo m3 $edge_x $y_right(vcmo) \
+    vcas m3 $edge_x $y_right(vcas) \
+    ibias m3 $edge_x $y_right(ibias) \
+    pre m3 $edge_x $y_right(pre) \
+    preb m3 $edge_x $y_right(preb) \
     vdd m3 $x_vdd 2.0 \
     vss m3 $x_vss 2.0]
 set index 1

@@ -314,6 +314,7 @@ proc ota::row {kind specs x0 y dir ch {gap 1.4}} {
 
 # A list of units a and b in ABBA order, n of each
 proc ota::abba {n} {
+    if {$n % 2} {error "ABBA needs an even number of units a side, not $n"}
     set units {}
     for {set i 0} {$i < 2 * $n} {incr i} {
         lappend units [expr {$i % 4 == 0 || $i % 4 == 3 ? "a" : "b"}]
@@ -494,9 +495,9 @@ proc ota_cell {stubs} {
     set half1 [ota::half $row1]
     set half2 [ota::half $row2]
     set y1 [expr {$ch_nfets + [ota::depth nfets] + 1.2 + $half1}]
-    ota::row fet $row1 $x0 $y1 -1 nfets
+    lappend ends [ota::row fet $row1 $x0 $y1 -1 nfets]
     set y2 [expr {$y1 + $half1 + 1.5 + $half2}]
-    ota::row fet $row2 $x0 $y2 1 pfets
+    lappend ends [ota::row fet $row2 $x0 $y2 1 pfets]
     set ch_pfets [expr {$y2 + $half2 + 1.2}]
 
     # capacitors over their own channel
@@ -507,7 +508,8 @@ proc ota_cell {stubs} {
     set cap_h [expr {[tcl::mathfunc::max {*}[lmap cap $caps {lindex $cap 1}]] + 0.4}]
     set ch_caps [expr {$ch_pfets + [ota::depth pfets] + 0.5}]
     set cap_y [expr {$ch_caps + [ota::depth caps] + 1.2}]
-    ota::row cap $caps [expr {$x0 + 2.0}] $cap_y -1 caps 1.5
+    set cap_x2 [ota::row cap $caps [expr {$x0 + 2.0}] $cap_y -1 caps 1.5]
+    lappend ends $cap_x2
     set ota::cap_y1 [expr {$cap_y - 0.5}]
     set ota::cap_y2 [expr {$cap_y + $cap_h + 0.5}]
 
@@ -525,9 +527,9 @@ proc ota_cell {stubs} {
     set half3 [ota::half $row3]
     set half4 [ota::half $row4]
     set y3 [expr {$ch_pair_low + [ota::depth pair_low] + 1.2 + $half3}]
-    ota::row fet $row3 $x0 $y3 -1 pair_low 1.8
+    lappend ends [ota::row fet $row3 $x0 $y3 -1 pair_low 1.8]
     set y4 [expr {$y3 + $half3 + 1.5 + $half4}]
-    ota::row fet $row4 $x0 $y4 1 pair_high 1.8
+    lappend ends [ota::row fet $row4 $x0 $y4 1 pair_high 1.8]
     set ch_pair_high [expr {$y4 + $half4 + 1.2}]
 
     # loads ABBA, replica amplifier nfets
@@ -539,7 +541,7 @@ proc ota_cell {stubs} {
     set half5 [ota::half $row5]
     set ch_loads [expr {$ch_pair_high + [ota::depth pair_high] + 0.5}]
     set y5 [expr {$ch_loads + [ota::depth loads] + 1.2 + $half5}]
-    ota::row fet $row5 $x0 $y5 -1 loads
+    lappend ends [ota::row fet $row5 $x0 $y5 -1 loads]
     set ch_resistors [expr {$y5 + $half5 + 1.2}]
 
     # averaging and nulling resistors, their capacitors
@@ -548,10 +550,24 @@ proc ota_cell {stubs} {
         {RA1 40 30 cm1 x1 vss} {RZ1 4 2 x1 z1 vss} {RL 11 2 vcmo rep vss}
         {RZ2 4 2 x2 z2 vss} {RA2 40 30 cm1 x2 vss}
     } $x0 $y6 -1 resistors 2.0]
-    ota::row cap {{CA1 10 x1 cm1} {CA2 10 x2 cm1} {CD 16 vcmfb vdd}} $x_caps $y6 -1 resistors 2.0
+    lappend ends [ota::row cap {{CA1 10 x1 cm1} {CA2 10 x2 cm1} {CD 16 vcmfb vdd}} $x_caps $y6 -1 resistors 2.0]
     set height [expr {round(($y6 + 40 + 5.46 + 1.5) * 2) / 2.0}]
 
-    # p2 and p2b come up from the bottom edge in metal2
+    # Right-hand ports 1.5 apart over the pair_low channel, clear of its
+    # tracks, and p2 and p2b up from the bottom edge in metal2
+    set y_right [expr {$ch_pair_low + [ota::depth pair_low] + 1.1}]
+    set right [dict create]
+    set placed {}
+    foreach stub $stubs {
+        lassign $stub net side layer at
+        if {$side eq "right"} {
+            set at $y_right
+            dict set right $net $at
+            set y_right [expr {$y_right + 1.5}]
+        }
+        lappend placed [list $net $side $layer $at]
+    }
+    set stubs $placed
     foreach stub $stubs {
         lassign $stub net side layer at
         if {$side eq "bottom"} {
@@ -575,11 +591,19 @@ proc ota_cell {stubs} {
     dict set ota::spans vss [concat [dict get $ota::spans vss] [expr {$height - 1.0}]]
     dict for {net x} $columns {
         set ys [dict get $ota::spans $net]
-        vwire m4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
+        set y_lo [tcl::mathfunc::min {*}$ys]
+        set y_hi [tcl::mathfunc::max {*}$ys]
+        if {$y_lo < $ota::cap_y2 && $y_hi > $ota::cap_y1 && $x >= $x0 && $x < $cap_x2} {
+            error "column of $net at $x crosses the capacitors"
+        }
+        vwire m4 $x $y_lo $y_hi 0.4
     }
 
     # ports: short stubs on the edges, metal3 feeders to the columns
     set width $ota::width
+    foreach x $ends {
+        if {$x > $width - 2.0} {error "a device row runs to $x, too close to the cell edge at $width"}
+    }
     foreach stub $stubs {
         lassign $stub net side layer at
         set w [dict get {m2 0.3 m3 0.4 m4 0.5} $layer]
@@ -595,6 +619,7 @@ proc ota_cell {stubs} {
                 set x_via [expr {$width - 1.2}]
             }
             top {
+                if {$layer eq "m4" && [dict get $columns $net] != $at} {error "top port of $net is off its column"}
                 vwire $layer $at [expr {$height - 2.0}] $height $w
                 tag $net $layer $at [expr {$height - 0.2}]
                 if {$layer eq "m3"} {via3 $at [expr {$height - 1.0}]}
@@ -647,6 +672,6 @@ proc ota_cell {stubs} {
     units internal
     property FIXED_BBOX [box values]
     units {*}$saved
-    puts "ota cell $width x $height"
-    return [list $width $height]
+    puts "ota cell $width x $height, rows end at [join [lmap x $ends {format %.1f $x}] {, }]"
+    return [list $width $height $right]
 }
