@@ -20,8 +20,8 @@ C {ipin.sym} -600 -40 0 0 {name=p_pdb lab=pdb}
 C {iopin.sym} -450 -10 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -450 20 0 0 {name=p_vss lab=vss}
 T {reference diode and tail} -100 -90 0 0 0.3 0.3 {}
-T {L=1 for mirror accuracy} -60 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB L=1.0 W=4.0 nf=1 mult=1
+T {L=1 for mirror accuracy, 8 wide for tail headroom} -60 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MB L=1.0 W=8.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -30,7 +30,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {4 x 10 uA tail} 160 45 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 0 0 0 {name=MT L=1.0 W=4.0 nf=1 mult=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 0 0 0 {name=MT L=1.0 W=8.0 nf=1 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -108,8 +108,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 400 0 0 {name=CA2 model=cap_mim_m3_1 W=10
 C {lab_pin.sym} 1100 370 0 1 {name=l41 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1100 430 0 1 {name=l42 sig_type=std_logic lab=cm1}
 T {output stage} -100 510 0 0 0.3 0.3 {}
-T {6 units, the replica has one} -60 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MD1 L=1.0 W=6.0 nf=1 mult=6
+T {8 units, the replica has one} -60 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MD1 L=1.0 W=6.0 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l43 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 600 0 0 {name=l44 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 20 630 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l46 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 600 0 0 {name=MD2 L=1.0 W=6.0 nf=1 mult=6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 220 600 0 0 {name=MD2 L=1.0 W=6.0 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 240 570 0 1 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 600 0 0 {name=l48 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 240 630 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 600 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {the whole load on ctl} 380 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 600 0 0 {name=MP1 L=1.0 W=2.0 nf=1 mult=6
+T {the whole load on ctl, 8 wide: saturated at the residue top, 1.71 V} 380 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 600 0 0 {name=MP1 L=1.0 W=8.0 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 460 570 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l52 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 460 630 0 1 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 600 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 600 0 0 {name=MP2 L=1.0 W=2.0 nf=1 mult=6
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 600 0 0 {name=MP2 L=1.0 W=8.0 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -186,14 +186,14 @@ C {lab_pin.sym} 420 1000 0 0 {name=l78 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 460 1030 0 1 {name=l79 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 1000 0 1 {name=l80 sig_type=std_logic lab=vdd}
 T {switched-capacitor CMFB} -100 1110 0 0 0.3 0.3 {}
-T {sense} -60 1245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CM1 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+T {392 fF, so the loads' gate cap divides less} -60 1245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CM1 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 1 {name=l81 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 1230 0 1 {name=l82 sig_type=std_logic lab=ctl}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1200 0 0 {name=CM2 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1200 0 0 {name=CM2 model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l83 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 1230 0 1 {name=l84 sig_type=std_logic lab=ctl}
-T {4x sense: 80% per refresh} 380 1245 0 0 0.15 0.15 {}
+T {2x sense: 67% per refresh} 380 1245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1200 0 0 {name=CS1 model=cap_mim_m3_1 W=19.6 L=19.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 440 1170 0 1 {name=l85 sig_type=std_logic lab=sp1}
 C {lab_pin.sym} 440 1230 0 1 {name=l86 sig_type=std_logic lab=sc1}
@@ -452,7 +452,7 @@ C {lab_pin.sym} -20 2200 0 0 {name=l210 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 20 2230 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {one MP unit} 160 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 2200 0 0 {name=MRP L=1.0 W=2.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 2200 0 0 {name=MRP L=1.0 W=8.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -465,7 +465,7 @@ C {sky130_fd_pr/res_high_po.sym} 440 2200 0 0 {name=RL W=0.35 L=22.0 model=res_h
 C {lab_pin.sym} 440 2170 0 1 {name=l217 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 440 2230 0 1 {name=l218 sig_type=std_logic lab=vcmo}
 C {lab_pin.sym} 420 2200 0 0 {name=l219 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 2200 0 0 {name=MAB L=1.0 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 2200 0 0 {name=MAB L=1.0 W=2.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
