@@ -2,10 +2,11 @@
 
 namespace eval ota {
     variable pitch 0.7
-    variable width 140.0
+    variable width 148.0
     variable terms {}
     variable tracks [dict create]
     variable spans [dict create]
+    variable drops {}
 }
 
 # Channels from the bottom of the cell up: nfets under the output nfets,
@@ -13,7 +14,8 @@ namespace eval ota {
 # pair_high under and over the input quads, loads under the first-stage loads
 # and resistors under the resistor row. Each row is a net, its track (0 at the
 # bottom of the channel) and its metal4 column, or - for a net that stays in
-# the channel. A net has the same column in every channel.
+# the channel. A net has the same column in every channel, and no column comes
+# within 0.95 um of a capacitor's top-plate drop (CC1's lies at 68.0).
 #
 # Outputs take the lowest tracks and ctl the highest, over a supply track.
 # inp and inn run only above the capacitors, outp and outn only below them.
@@ -27,104 +29,104 @@ namespace eval ota {
 dict set ota::tracks nfets {
     outp    0    5.5
     outn    1    6.5
-    rep     2  124.0
-    cm1     3  125.0
-    x1      4  126.0
-    x2      5  127.0
+    rep     2  132.0
+    cm1     3  133.0
+    x1      4  134.0
+    x2      5  135.0
     sp1     6   65.0
     sc1     7   67.0
-    sc2     8   68.0
+    sc2     8   69.0
     sp2     9   66.0
-    vcmfb  10  129.0
-    vcmo   11  128.0
+    vcmfb  10  137.0
+    vcmo   11  136.0
     p2b    12   60.0
     p1     13    7.5
     p2     14   61.0
-    pd     15  132.0
+    pd     15  140.0
     vss    16    2.5
-    ctl    17   69.0
+    ctl    17   70.0
 }
 dict set ota::tracks pfets {
     outp    0    5.5
     outn    1    6.5
-    rep     2  124.0
-    vcmfb   3  129.0
+    rep     2  132.0
+    vcmfb   3  137.0
     sp1     4   65.0
     sc1     5   67.0
-    sc2     6   68.0
+    sc2     6   69.0
     sp2     7   66.0
-    vcmo    8  128.0
+    vcmo    8  136.0
     p2      9   61.0
     p1b    10    8.5
     p2b    11   60.0
-    pdb    12  133.0
-    vdd    13  139.0
-    ctl    14   69.0
+    pdb    12  141.0
+    vdd    13  147.0
+    ctl    14   70.0
 }
 dict set ota::tracks caps {
     outp    0    5.5
     outn    1    6.5
     sp1     2   65.0
     sc1     3   67.0
-    z1      4  130.0
-    z2      5  131.0
+    z1      4  138.0
+    z2      5  139.0
     sp2     6   66.0
-    sc2     7   68.0
-    ctl     8   69.0
+    sc2     7   69.0
+    ctl     8   70.0
 }
 
 # The pair's two channels mirror each other, so inp and inn see the same
 # neighbours over both.
 dict set ota::tracks pair_low {
     tail    0   62.0
-    c1      1   70.0
+    c1      1   71.0
     inp     2    3.5
-    c2      3   71.0
+    c2      3   72.0
     inn     4    7.5
-    x1      5  126.0
-    vcas    6   72.0
-    x2      7  127.0
-    vdd     8  139.0
-    ibias   9   73.0
-    nb     10   74.0
+    x1      5  134.0
+    vcas    6   73.0
+    x2      7  135.0
+    vdd     8  147.0
+    ibias   9   74.0
+    nb     10   75.0
 }
 dict set ota::tracks pair_high {
     tail    0   62.0
-    c2      1   71.0
+    c2      1   72.0
     inn     2    7.5
-    c1      3   70.0
+    c1      3   71.0
     inp     4    3.5
-    x2      5  127.0
-    vcas    6   72.0
-    x1      7  126.0
-    vdd     8  139.0
-    ibias   9   73.0
-    ad     10   75.0
-    vcmfb  11  129.0
+    x2      5  135.0
+    vcas    6   73.0
+    x1      7  134.0
+    vdd     8  147.0
+    ibias   9   74.0
+    ad     10   76.0
+    vcmfb  11  137.0
 }
 dict set ota::tracks loads {
     vss     0    2.5
-    x1      1  126.0
-    cm1     2  125.0
-    x2      3  127.0
-    nb      4   74.0
+    x1      1  134.0
+    cm1     2  133.0
+    x2      3  135.0
+    nb      4   75.0
     atail   5      -
-    ad      6   75.0
-    rep     7  124.0
-    vcmfb   8  129.0
-    vcmo    9  128.0
+    ad      6   76.0
+    rep     7  132.0
+    vcmfb   8  137.0
+    vcmo    9  136.0
 }
 dict set ota::tracks resistors {
-    cm1     0  125.0
-    x1      1  126.0
+    cm1     0  133.0
+    x1      1  134.0
     vss     2    2.5
-    z1      3  130.0
-    vcmo    4  128.0
-    rep     5  124.0
-    x2      6  127.0
-    z2      7  131.0
-    vcmfb   8  129.0
-    vdd     9  139.0
+    z1      3  138.0
+    vcmo    4  136.0
+    rep     5  132.0
+    x2      6  135.0
+    z2      7  139.0
+    vcmfb   8  137.0
+    vdd     9  147.0
 }
 
 # A terminal: metal2 (or metal4) from (x, y) to the net's track in a channel
@@ -350,6 +352,7 @@ proc ota::channel {ch y0} {
             if {$layer eq "m4"} {
                 vwire m4 $x $y_term $y 0.4
                 via3 $x $y
+                lappend ota::drops [list $net $x [expr {min($y, $y_term)}] [expr {max($y, $y_term)}]]
             } else {
                 vwire m2 $x $y_term $y 0.3
                 via2 $x $y
@@ -449,10 +452,11 @@ proc ota_cell {stubs} {
     set x0 10.0
     set pitch $ota::pitch
 
-    # output stage units, each a side: W, L, fingers, count
-    set driver {6 1 1 6}
-    set load {2 1 1 6}
-    set replica_load {2 1 1}
+    # output stage units as the schematic gives them: W of all fingers, L,
+    # fingers and, for the units a side, their count
+    set driver {6 1 1 8}
+    set load {8 1 1 8}
+    set replica_load {8 1 1}
 
     cellname create mdac1_ota
     load mdac1_ota
@@ -460,19 +464,22 @@ proc ota_cell {stubs} {
 
     # output nfets: the replica driver beside the drivers, ABBA
     lassign $driver w l nf count
-    set md1 [list MD1 $lvt_n $w $l $nf {outp x1 vss vss}]
-    set md2 [list MD2 $lvt_n $w $l $nf {outn x2 vss vss}]
-    set row1 [list [list MRD $lvt_n $w $l $nf {rep cm1 vss vss}]]
+    set wf [expr {$w / double($nf)}]
+    set md1 [list MD1 $lvt_n $wf $l $nf {outp x1 vss vss}]
+    set md2 [list MD2 $lvt_n $wf $l $nf {outn x2 vss vss}]
+    set row1 [list [list MRD $lvt_n $wf $l $nf {rep cm1 vss vss}]]
     foreach unit [ota::abba $count] {
         lappend row1 [expr {$unit eq "a" ? $md1 : $md2}]
     }
     lappend row1 [list SXn $lvt_n 1 0.15 1 {x1 p2b x2 vss}] [list SOn $lvt_n 2 0.35 1 {outp p2b outn vss}]
 
     # output pfets: the replica load beside the loads, ABBA, gates on ctl
+    lassign $replica_load w l nf
+    set row2 [list [list MRP $lvt_p [expr {$w / double($nf)}] $l $nf {rep vcmfb vdd vdd}]]
     lassign $load w l nf count
-    set row2 [list [list MRP $lvt_p {*}$replica_load {rep vcmfb vdd vdd}]]
-    set mp1 [list MP1 $lvt_p $w $l $nf {outp ctl vdd vdd}]
-    set mp2 [list MP2 $lvt_p $w $l $nf {outn ctl vdd vdd}]
+    set wf [expr {$w / double($nf)}]
+    set mp1 [list MP1 $lvt_p $wf $l $nf {outp ctl vdd vdd}]
+    set mp2 [list MP2 $lvt_p $wf $l $nf {outn ctl vdd vdd}]
     foreach unit [ota::abba $count] {
         lappend row2 [expr {$unit eq "a" ? $mp1 : $mp2}]
     }
@@ -502,8 +509,8 @@ proc ota_cell {stubs} {
 
     # capacitors over their own channel
     set caps {
-        {CS1 19.6 sp1 sc1} {CM1 9.8 outp ctl} {CC1 16 outp z1}
-        {CC2 16 outn z2} {CM2 9.8 outn ctl} {CS2 19.6 sp2 sc2}
+        {CS1 19.6 sp1 sc1} {CM1 14 outp ctl} {CC1 16 outp z1}
+        {CC2 16 outn z2} {CM2 14 outn ctl} {CS2 19.6 sp2 sc2}
     }
     set cap_h [expr {[tcl::mathfunc::max {*}[lmap cap $caps {lindex $cap 1}]] + 0.4}]
     set ch_caps [expr {$ch_pfets + [ota::depth pfets] + 0.5}]
@@ -519,9 +526,9 @@ proc ota_cell {stubs} {
     set m2 [list M2 $lvt_p 10 1 2 {c2 inn tail tail}]
     set mc1 [list MC1 $lvt_p 10 1 2 {x1 vcas c1 c1}]
     set mc2 [list MC2 $lvt_p 10 1 2 {x2 vcas c2 c2}]
-    set mt [list MT $lvt_p 4 1 1 {tail ibias vdd vdd}]
+    set mt [list MT $lvt_p 8 1 1 {tail ibias vdd vdd}]
     set row3 [list $m1 $m2 $m2 $m1 $mc1 $mc2 $mc2 $mc1 $mt $mt \
-        [list MB $lvt_p 4 1 1 {ibias ibias vdd vdd}] [list MAB $lvt_p 1 1 1 {nb ibias vdd vdd}]]
+        [list MB $lvt_p 8 1 1 {ibias ibias vdd vdd}] [list MAB $lvt_p 2 1 1 {nb ibias vdd vdd}]]
     set row4 [list $m2 $m1 $m1 $m2 $mc2 $mc1 $mc1 $mc2 $mt $mt \
         [list MA3 $lvt_p 2 1 1 {ad ad vdd vdd}] [list MA4 $lvt_p 2 1 1 {vcmfb ad vdd vdd}]]
     set half3 [ota::half $row3]
@@ -595,6 +602,12 @@ proc ota_cell {stubs} {
         set y_hi [tcl::mathfunc::max {*}$ys]
         if {$y_lo < $ota::cap_y2 && $y_hi > $ota::cap_y1 && $x >= $x0 && $x < $cap_x2} {
             error "column of $net at $x crosses the capacitors"
+        }
+        foreach drop $ota::drops {
+            lassign $drop other x_drop y1 y2
+            if {$other ne $net && abs($x_drop - $x) < 0.95 && $y1 < $y_hi && $y2 > $y_lo} {
+                error "column of $net at $x meets the top-plate drop of $other at $x_drop"
+            }
         }
         vwire m4 $x $y_lo $y_hi 0.4
     }
