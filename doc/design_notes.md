@@ -112,6 +112,37 @@ CA at 200 fF (-13 to -30 mV); the whole load on the CMFB with 190 fF sense capac
 was left seemed to come from the idle and amplify phases leaving the output stage at different balance points.
 The extracted runs later showed a dynamic error instead (Layout).
 
+**Output stage out of headroom at 1.71 V, fast and hot.** At fast_low_hot the six 2/1 lvt load units of each
+side ran with 0.62 V of saturation voltage (ctl at 0.826 V) and 0.81 V across them at mid-scale, so at the top
+of a 0.46 V residue they left saturation, and the output stage's gain and the common-mode loop fell together.
+The operating point also showed the first stage short of room there: the cascode had 0.16 V across it against
+0.17 V of saturation voltage (gm/gds 3.9), the pair 0.23 V against 0.17 V, while the tail kept 0.74 V against
+0.41 V. Each step below was run with `signoff sim signoff/nailpipe.toml ota_loop` and `settling` with
+`--schematic` on a scratch copy of the netlists on 2026-12-21; figures are mdac1's at fast_low_hot unless named.
+
+| Step | Loop gain | CM loop gain | pm_dm | settling | settling_cm |
+|---|---|---|---|---|---|
+| before (2/1 loads, six a side) | 46.7 dB | 18.9 dB | void (70.4) | 2.51 mV | 18.3 mV |
+| loads 8/1, replica unit alike | 49.8 dB | 23.2 dB | 69.6 | | |
+| and vcmi 0.40 vdd, vcas 0.27 vdd | 53.4 dB | 23.6 dB | 69.8 | 1.05 mV | 11.1 mV (11.6 at fast_hot) |
+| and eight units a side | 53.4 dB | 22.0 dB | 74.7 | 1.07 mV | 11.1 mV (11.3 at fast_hot) |
+| and 288 fF sense capacitors | 53.4 dB | 24.1 dB | 74.2 | 1.07 mV | 7.1 mV (7.1 at fast_hot) |
+| and 392 fF sense capacitors | 53.4 dB | 25.5 dB | 73.6 | 1.06 mV | 5.0 mV (5.0 at fast_hot) |
+| and tail 8 wide, vcmi 0.43 vdd, vcas 0.29 vdd | 54.8 dB | 25.2 dB | 73.6 | 0.90 mV | 4.4 mV (4.3 at fast_hot) |
+
+The last line is the design. At the other four corners ota_loop reads 56.9 to 59.2 dB of loop gain, 25.5 to
+30.3 dB of common-mode loop gain, pm_dm 73.5 to 76.8 deg and pm_cm 107 to 110 deg on the schematic, and settling
+at fast_hot, slow_hot and slow_cold reads 0.69, 0.95 and 0.64 mV with settling_cm 4.3, 2.6 and 0.4 mV. More output-stage current (eight units instead of six) did not move the
+common-mode error, as the review expected: the wider loads put about four times the gate capacitance on ctl,
+and the sense divider 2Cm / (2Cm + Cctl) fell with it. Larger sense capacitors restore the divider. They load
+each output by 392 fF for the differential loop, which cost no margin here because the extra output-stage
+current moves the second pole up. Cs stays 768 fF, now twice the sense capacitor, so a refresh removes about
+67% of an error. The tail (MT, MB and with them the replica amplifier's MAB) went to twice the width, which lowers
+its saturation voltage at slow_cold, so that vcmi could rise and give the pair and cascode about 0.08 V of
+margin each at fast_low_hot. ota_loop_gain still misses 60 dB at every corner: at fast_low_hot the pair
+and cascode run at 0.17 V of saturation voltage with 125 C mobility and a 2.5 times larger bias current than at
+slow_cold, and a gain-boosted or folded first stage would be the next step.
+
 **False start-up time from trapezoidal ringing.** The trapezoidal rule rang on the sensed bias current and gave
 5.1 us at slow_cold. bias_startup uses Gear integration and reads 0.055 us.
 
