@@ -272,6 +272,25 @@ settling, 2026-12-21). What is left is the common-mode pull of the class-A outpu
 4 MHz common-mode loop removes with a time constant of about 40 ns. A faster common-mode loop needs larger sense
 capacitors or a larger output stage, and neither fits the drawn OTA's capacitor row or device rows as they are.
 
+**Tracks from tables.** layout/mdac1_ota.tcl no longer searches for columns and tracks. Each of the OTA's seven
+channels is a table of net, track and metal4 column, so the routing on which matching and the CMFB shielding
+rely can be read in the script, and the script stops on a table that breaks its rules (a terminal with no track,
+two nets on a track, a quiet net next to a clock track, a quiet column within 3 um of a clock column, outputs not
+at the bottom of a channel, ctl not under a supply track, input nets below the capacitors or output nets above
+them). The first table drew exactly main's layout (the flattened GDS compared equal in KLayout). Its first
+reordering moved rep and cm1 beside p1, p1b, pd and pdb over long runs, which raised their coupling from about
+0.2 to 3.5 fF and x1 to rep from 0.7 to 12 fF, and settling_cm went from 8.1 to 40.3 mV at tt (signoff sim
+settling on the extracted mdac1). The tables now keep rep, cm1, x1 and x2 beside the outputs and put the clocks
+between vcmo and the supply track (8.2 mV at tt). Fixed port heights on the right shorted vcas to nb when the
+pfet row grew, so those ports now follow the rows. With the new OTA sizes the 14 um sense capacitors pushed the
+capacitor row under the right-hand columns, which moved 8 um right (mdac1 is 263 by 256 um), and CC1's top-plate
+drop landed on sc2's column, which LVS found as a short; the script now checks columns against those drops.
+On the redrawn mdac1, `signoff run signoff/mdac1.toml` passes (zero DRC errors, LVS match of 236 devices and 26
+ports, planted fault caught). `signoff sim signoff/nailpipe.toml ota_loop` reads pm_dm 70.6 to 74.2 deg, pm_cm
+108.5 to 112.6 deg and a loop gain of 53.9 to 58.3 dB at the five corners, and at fast_low_hot and fast_hot
+`signoff sim signoff/nailpipe.toml settling` reads 0.70 and 0.43 mV with settling_cm 5.5 and 4.8 mV (2026-12-21,
+commit 5d6c83c).
+
 ## Conversion control and clock gate
 
 **Complement skew.** The first clock_gate drove s1 and s1b through a clkinv_8 and a clkbuf_8 from one node,
