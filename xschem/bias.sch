@@ -116,10 +116,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 220 600 0 0 {name=CVC model=cap_mim_m3_1 W=10 
 C {lab_pin.sym} 220 570 0 1 {name=l47 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 220 630 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {top-plate common mode} -100 710 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MV L=0.35 W=2 nf=1 mult=1
+T {hvt, W 4: low leak in pd, low drop awake} -60 845 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 800 0 0 {name=MV L=0.35 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l54 sig_type=std_logic lab=vtop}
 C {lab_pin.sym} -20 800 0 0 {name=l55 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 20 770 0 1 {name=l56 sig_type=std_logic lab=vdd}
@@ -138,10 +139,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 660 800 0 0 {name=CV model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 660 770 0 1 {name=l64 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 660 830 0 1 {name=l65 sig_type=std_logic lab=vss}
 T {power-down clamps} -100 910 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MD1 L=0.35 W=1 nf=1 mult=1
+T {hvt: an lvt would leak into pg when awake} -60 1045 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 1000 0 0 {name=MD1 L=0.35 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 1 {name=l66 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -20 1000 0 0 {name=l67 sig_type=std_logic lab=pdb}
 C {lab_pin.sym} 20 970 0 1 {name=l68 sig_type=std_logic lab=vdd}
