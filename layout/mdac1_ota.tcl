@@ -448,6 +448,7 @@ proc ota::check {columns cap_y1 cap_y2} {
 proc ota_cell {stubs} {
     set lvt_n sky130_fd_pr__nfet_01v8_lvt
     set lvt_p sky130_fd_pr__pfet_01v8_lvt
+    set hvt_p sky130_fd_pr__pfet_01v8_hvt
     set svt_n sky130_fd_pr__nfet_01v8
     set x0 10.0
     set pitch $ota::pitch
@@ -475,11 +476,11 @@ proc ota_cell {stubs} {
 
     # output pfets: the replica load beside the loads, ABBA, gates on ctl
     lassign $replica_load w l nf
-    set row2 [list [list MRP $lvt_p [expr {$w / double($nf)}] $l $nf {rep vcmfb vdd vdd}]]
+    set row2 [list [list MRP $hvt_p [expr {$w / double($nf)}] $l $nf {rep vcmfb vdd vdd}]]
     lassign $load w l nf count
     set wf [expr {$w / double($nf)}]
-    set mp1 [list MP1 $lvt_p $wf $l $nf {outp ctl vdd vdd}]
-    set mp2 [list MP2 $lvt_p $wf $l $nf {outn ctl vdd vdd}]
+    set mp1 [list MP1 $hvt_p $wf $l $nf {outp ctl vdd vdd}]
+    set mp2 [list MP2 $hvt_p $wf $l $nf {outn ctl vdd vdd}]
     foreach unit [ota::abba $count] {
         lappend row2 [expr {$unit eq "a" ? $mp1 : $mp2}]
     }

@@ -125,19 +125,19 @@ C {lab_pin.sym} 240 570 0 1 {name=l47 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 200 600 0 0 {name=l48 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 240 630 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 600 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {the whole load on ctl, 8 wide: saturated at the residue top, 1.71 V} 380 645 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 600 0 0 {name=MP1 L=1.0 W=8.0 nf=1 mult=8
+T {the whole load on ctl, 8/1 hvt: saturated at the residue top, no leak in pd} 380 645 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 440 600 0 0 {name=MP1 L=1.0 W=8.0 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 460 570 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 600 0 0 {name=l52 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 460 630 0 1 {name=l53 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 460 600 0 1 {name=l54 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 600 0 0 {name=MP2 L=1.0 W=8.0 nf=1 mult=8
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 660 600 0 0 {name=MP2 L=1.0 W=8.0 nf=1 mult=8
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 680 570 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 600 0 0 {name=l56 sig_type=std_logic lab=ctl}
 C {lab_pin.sym} 680 630 0 1 {name=l57 sig_type=std_logic lab=outn}
@@ -452,10 +452,10 @@ C {lab_pin.sym} -20 2200 0 0 {name=l210 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 20 2230 0 1 {name=l211 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2200 0 1 {name=l212 sig_type=std_logic lab=vss}
 T {one MP unit} 160 2245 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 220 2200 0 0 {name=MRP L=1.0 W=8.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 220 2200 0 0 {name=MRP L=1.0 W=8.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 240 2170 0 1 {name=l213 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 2200 0 0 {name=l214 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 240 2230 0 1 {name=l215 sig_type=std_logic lab=rep}
