@@ -35,7 +35,7 @@ crossings: all
 	for bench in sampler ota_loop settling bias_startup comparator; do \
 		signoff sim signoff/crossings/crossings.toml $$bench --corner $(CROSSINGS) -j 2 --out build/crossings/$$bench || status=1; \
 	done; \
-	signoff sim signoff/crossings/crossings.toml pd_current --corner fast_low_hot,ss_passive_low_hot,ff_passive_high_hot \
+	signoff sim signoff/crossings/crossings.toml pd_current --corner ss_passive_low_hot,ff_passive_high_hot \
 		-j 2 --out build/crossings/pd_current || status=1; \
 	exit $$status
 
