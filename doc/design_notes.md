@@ -129,19 +129,40 @@ The operating point also showed the first stage short of room there: the cascode
 | and 288 fF sense capacitors | 53.4 dB | 24.1 dB | 74.2 | 1.07 mV | 7.1 mV (7.1 at fast_hot) |
 | and 392 fF sense capacitors | 53.4 dB | 25.5 dB | 73.6 | 1.06 mV | 5.0 mV (5.0 at fast_hot) |
 | and tail 8 wide, vcmi 0.43 vdd, vcas 0.29 vdd | 54.8 dB | 25.2 dB | 73.6 | 0.90 mV | 4.4 mV (4.3 at fast_hot) |
+| and hvt load and replica units, hvt switches in the bias generator | 56.7 dB | 28.2 dB | 73.9 | 0.72 mV | 6.2 mV (4.2 at fast_hot) |
 
-The last line is the design. At the other four corners ota_loop reads 56.9 to 59.2 dB of loop gain, 25.5 to
-30.3 dB of common-mode loop gain, pm_dm 73.5 to 76.8 deg and pm_cm 107 to 110 deg on the schematic, and settling
-at fast_hot, slow_hot and slow_cold reads 0.69, 0.95 and 0.64 mV with settling_cm 4.3, 2.6 and 0.4 mV. More output-stage current (eight units instead of six) did not move the
+The last line is the design. At the other four corners ota_loop reads 58.9 to 62.4 dB of loop gain, 28.5 to
+35.8 dB of common-mode loop gain, pm_dm 73.7 to 76.5 deg and pm_cm 107 to 109 deg on the schematic, and settling
+at fast_hot, slow_hot and slow_cold reads 0.55, 0.76 and 0.42 mV with settling_cm 4.2, 6.8 and 6.2 mV.
+
+The lvt loads of the line before it leaked about 1.5 uA each in power-down, with ctl 59 mV below the supply
+and about 1 V across them, and pd_current read 11.34 uA at fast_hot against its 10 uA (signoff sim pd_current,
+mdac1 extracted, commit 928f384). hvt load units leak about a thousandth of that, and their output resistance at
+the same current is about five times the lvt units' (gm/gds 366 against 73 at slow_cold), which lifts both
+loops. Their threshold puts ctl at 0.39 V at slow_cold and about 1.0 V at the fast corners, inside the range of
+the CMFB switches and of the replica amplifier's output. More output-stage current (eight units instead of six) did not move the
 common-mode error, as the review expected: the wider loads put about four times the gate capacitance on ctl,
 and the sense divider 2Cm / (2Cm + Cctl) fell with it. Larger sense capacitors restore the divider. They load
 each output by 392 fF for the differential loop, which cost no margin here because the extra output-stage
 current moves the second pole up. Cs stays 768 fF, now twice the sense capacitor, so a refresh removes about
 67% of an error. The tail (MT, MB and with them the replica amplifier's MAB) went to twice the width, which lowers
 its saturation voltage at slow_cold, so that vcmi could rise and give the pair and cascode about 0.08 V of
-margin each at fast_low_hot. ota_loop_gain still misses 60 dB at every corner: at fast_low_hot the pair
+margin each at fast_low_hot. ota_loop_gain still misses 60 dB at the fast corners: at fast_low_hot the pair
 and cascode run at 0.17 V of saturation voltage with 125 C mobility and a 2.5 times larger bias current than at
 slow_cold, and a gain-boosted or folded first stage would be the next step.
+
+**The bias generator leaked through its lvt switches.** In power-down XMV, the pfet that feeds the vcmi
+divider, holds the whole supply while XMD5 clamps vcmi to ground. As a pfet_01v8_lvt at L = 0.35 um it leaked
+1.51 uA at fast_hot, nearly all of the generator's 1.52 uA. XMD1 pulls pg to vdd in power-down and is off while
+the generator runs; its lvt leakage of 0.55 uA into pg at the fast 125 C corners held the reference current
+about 9% low (16.1 instead of 17.7 uA at fast_hot). Both are now pfet_01v8_hvt, and XMV went from W 2 to W 4, so
+that its on drop of 19 to 22 mV keeps vcmi where the divider puts it. The generator now draws 11.4 nA in
+power-down at fast_hot, mostly XMP1's off leakage (a copy of pd_current with a 0 V source in the generator's
+supply, and signoff sim bias_startup on the schematic, commit 887a795). The fast hot corners now get the beta
+multiplier's own current, so the OTAs run about 10% harder there; with the old OTA that took settling at
+fast_low_hot from 2.46 to 2.99 mV. No other lvt pfet outside the OTA was found off with a voltage across it in
+power-down (ladder, samplers, dac_units, MDAC flip switches, comparators and clock gate each read under 0.03 nA
+a device at fast_hot).
 
 **False start-up time from trapezoidal ringing.** The trapezoidal rule rang on the sensed bias current and gave
 5.1 us at slow_cold. bias_startup uses Gear integration and reads 0.055 us.
