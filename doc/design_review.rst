@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases
 through it. A second reading of the plan later added cases 14 to 16, and a review of the first landing, with the
-leakage figures measured on single devices at ff, 125 C and 1.89 V, added cases 17 to 20. Each row gives the
+leakage figures measured on single devices at ff, 125 C and 1.89 V, added cases 17 to 20. A review of the
+second landing, measured in a scratch clone, and a review of the planned OTA change added cases 21 to 23. Each row gives the
 failing case, its severity, the fix taken and the run that covers it. A case whose run does not exist yet says
 so.
 
@@ -140,8 +141,8 @@ so.
      - The wake-up count cannot shrink while the CMFB preset differs from the settled state, because each
        refresh only halves the error when Cs equals the sense capacitance.
      - Serious
-     - The preset now equals the settled state (the replica of case 18), and Cs is four times the sense
-       capacitance. The preset ends on the edge that starts the phases, the phases start on the first gated
+     - The preset now equals the settled state (the replica of case 18), and Cs is twice the sense
+       capacitance (four times until the sense capacitors grew for case 23). The preset ends on the edge that starts the phases, the phases start on the first gated
        clock edge after release, and valid rises with the third enabled sample.
      - wakeup bench with its short power-down pulse (rows wakeup and wakeup_valid_codes). The full signoff
        run of 2026-12-21 (commit 6c48fb4) reads 1.37 us at every corner with no code flagged valid over 1 LSB
@@ -154,3 +155,31 @@ so.
      - pd_current at fast_hot, and a copy of it with a sense source in each block's supply. The full signoff
        run of 2026-12-21 (commit 6c48fb4) reads 9.17 uA, against 3.86 uA at commit e4193a8; the rise follows
        the state in which the operating point leaves the flash latches, which is listed as open.
+   * - 21
+     - The OTA's output stage runs out of headroom with fast transistors at 1.71 V and 125 C: the 2/1 lvt loads
+       ran at about 0.5 V of overdrive, the loop gain fell to 45.8 dB, the common-mode loop to 17.8 dB and
+       settling read 2.46 mV.
+     - Serious
+     - The crossing is a fifth corner, fast_low_hot. The loads are 8/1 hvt units, eight a side with eight
+       driver units, vcmi and vcas rose to 0.43 and 0.29 vdd, and the tail is twice as wide.
+     - settling, ota_loop and every other row at fast_low_hot, on mdac1's extracted netlist. signoff sim at
+       commit 9378d09 reads settling 0.50 mV, loop gain 55.8 dB, common-mode loop gain 27.8 dB, pm_dm 71.1 deg
+       and pm_cm 109.0 deg there.
+   * - 22
+     - The bias generator's XMV, an lvt pfet with the supply across it in power-down, leaks about 1.9 uA at
+       fast_hot, and XMD1 is the same device type.
+     - Serious
+     - Both are hvt, XMV twice as wide so that vcmi keeps its level. The OTA's output-stage loads, the last
+       lvt pfets left off with a voltage across them, are hvt too (case 21).
+     - pd_current at fast_hot. The bias generator's own power-down current falls from 1.52 uA to 11 nA (a copy
+       of the bench with a sense source in its supply, commit 887a795), and signoff sim pd_current at commit
+       9378d09 reads 6.80 uA; the spread from the flash latches' power-down state is listed as open.
+   * - 23
+     - Wider loads barely speed up the common-mode loop, because the sense divider 2Cm / (2Cm + C_ctl) falls
+       as their gate capacitance on ctl rises.
+     - Serious
+     - The sense capacitors went from 192 to 392 fF; eight units a side of output stage keep the
+       differential margin.
+     - settling (row settling_cm) and ota_loop at every corner, on mdac1's extracted netlist. On the schematic
+       at fast_low_hot the 8/1 loads alone left 11.1 mV, and 392 fF took it to 5.0 mV (design notes); signoff
+       sim at commit 9378d09 reads 3.6 to 8.7 mV and pm_dm 70.6 to 73.7 deg at the five corners.
