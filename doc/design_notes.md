@@ -443,7 +443,9 @@ comparator_decision 1.40 ns, all met. settling reads 2.46 mV, the static error o
 pm_dm and pm_cm are void because the common-mode loops have 17.8 and 18.8 dB at 1 kHz (68.2 and 102.5 deg from
 the phase at crossover), settling_cm reads 24.3 mV (26.3 at the crossing before commit c631d66) and
 comparator_threshold 29.2 mV. mdac1's own configuration reads the same void margin. These misses stand in
-signoff/pending until the stage OTA's output stage gets its headroom at 1.71 V.
+signoff/pending until the stage OTA's output stage gets its headroom at 1.71 V. After the OTA redesign (OTA and bias above) settling, both
+margins and settling_cm hold there on the redrawn mdac1 (0.50 mV, 71.1 and 109.0 deg, 7.3 mV in signoff sim at
+commit 9378d09), and ota_loop_gain (55.8 dB) and comparator_threshold stay open.
 
 ## Whole ADC
 
