@@ -152,6 +152,57 @@ def bad_valid_codes(codes, flags, expected, tolerance=1):
     return int(np.sum(flags & (np.abs(codes - expected) > tolerance)))
 
 
+def sine_fit(samples, codes, cycles_per_sample):
+    """Least-squares sine of known frequency through codes taken at sample numbers samples.
+
+    Returns a function giving the fitted sine, with its amplitude, phase and offset, at any sample number.
+    """
+    samples, codes = (np.asarray(x, dtype=float) for x in (samples, codes))
+    if samples.shape != codes.shape or samples.ndim != 1:
+        raise MeasureError("sample numbers and codes differ in number")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(codes))):
+        raise MeasureError("a sample number or code is not finite")
+    if not 0 < cycles_per_sample < 0.5:
+        raise MeasureError("the sine frequency must lie inside the first Nyquist zone")
+    if len(codes) < 4:
+        raise MeasureError("a sine fit needs at least four codes")
+
+    def basis(n):
+        phase = 2 * np.pi * cycles_per_sample * np.asarray(n, dtype=float)
+        return np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+
+    matrix = basis(samples)
+    if np.linalg.matrix_rank(matrix) < 3:
+        raise MeasureError("the codes' sample numbers cannot separate amplitude, phase and offset")
+    weights, *_ = np.linalg.lstsq(matrix, codes, rcond=None)
+    return lambda n: basis(np.atleast_1d(n)) @ weights
+
+
+def first_valid_sine_errors(codes, flags, cycles_per_sample, least=8):
+    """Error of the first code flagged valid, and the worst of the later ones, against a sine fit of the later.
+
+    Codes are one a sample, in order. Every code after the first valid one must be flagged valid, and at least
+    least of them are fitted. Returns (index of the first valid code, its error, worst later error), each error
+    signed, in LSB.
+    """
+    codes = np.asarray(codes, dtype=float)
+    flags = np.asarray(flags, dtype=bool)
+    if codes.shape != flags.shape or codes.ndim != 1:
+        raise MeasureError("codes and valid flags differ in number")
+    valid = np.nonzero(flags)[0]
+    if len(valid) == 0:
+        raise MeasureError("no code is flagged valid")
+    first = valid[0]
+    if not np.all(flags[first:]):
+        raise MeasureError("valid falls after the first valid code")
+    later = np.arange(first + 1, len(codes))
+    if len(later) < least:
+        raise MeasureError(f"only {len(later)} codes follow the first valid one, {least} needed")
+    fit = sine_fit(later, codes[later], cycles_per_sample)
+    first_error = float(codes[first] - fit(first)[0])
+    return int(first), first_error, worst(codes[later] - fit(later))
+
+
 def clock_period(table, vdd, name="p1"):
     """Period of a clock column from its rising crossings of vdd/2."""
     time = table["time"]

@@ -335,3 +335,78 @@ def test_sndr_ideal_8bit_full_scale():
     volts = 0.5 * (1 - 1e-6) * np.sin(2 * np.pi * 1853 * n / 4096)
     assert measure.sndr_db(quantise(volts), 1853) == pytest.approx(49.92, abs=0.2)
     assert measure.sndr_db(quantise(volts / 2), 1853) == pytest.approx(49.92 - 6.02, abs=0.3)
+
+
+# first valid code against a sine fit
+
+RATIO = 29 / 64
+
+
+def wake_sine(count=24, first=6, amplitude=114.0, offset=127.5, phase=0.3):
+    n = np.arange(count)
+    codes = offset + amplitude * np.sin(2 * np.pi * RATIO * n + phase)
+    flags = n >= first
+    return codes, flags
+
+
+def test_sine_fit_recovers_a_known_sine():
+    n = np.arange(5, 20)
+    codes = 127.5 + 100 * np.cos(2 * np.pi * RATIO * n - 1.1)
+    fit = measure.sine_fit(n, codes, RATIO)
+    assert fit(0)[0] == pytest.approx(127.5 + 100 * np.cos(-1.1), abs=1e-9)
+    assert fit([30, 31]) == pytest.approx(127.5 + 100 * np.cos(2 * np.pi * RATIO * np.array([30, 31]) - 1.1))
+
+
+@pytest.mark.parametrize("step", [1.5, -1.5, 3.0])
+def test_first_valid_error_known_and_signed(step):
+    codes, flags = wake_sine()
+    codes[6] += step
+    first, first_error, later_error = measure.first_valid_sine_errors(codes, flags, RATIO)
+    assert first == 6
+    assert first_error == pytest.approx(step, abs=1e-9)
+    assert later_error == pytest.approx(0, abs=1e-9)
+
+
+def test_ideal_quantiser_reads_under_one_lsb():
+    n = np.arange(24)
+    volts = 0.5 * 10 ** (-1 / 20) * np.sin(2 * np.pi * RATIO * n + 0.3)
+    _, first_error, later_error = measure.first_valid_sine_errors(quantise(volts), n >= 9, RATIO)
+    assert abs(first_error) < 0.8
+    assert 0.3 < abs(later_error) < 0.8
+
+
+def test_wrong_frequency_reads_large():
+    codes, flags = wake_sine()
+    _, first_error, later_error = measure.first_valid_sine_errors(codes, flags, 27 / 64)
+    assert abs(later_error) > 10
+
+
+@pytest.mark.parametrize("small, large", [(9, 15), (15, 9)])
+def test_worst_later_code_in_either_order(small, large):
+    codes, flags = wake_sine(count=64)
+    codes[small] += 0.4
+    codes[large] -= 2.0
+    # the fit of 57 codes takes up about a tenth of an outlier
+    _, _, later_error = measure.first_valid_sine_errors(codes, flags, RATIO)
+    assert later_error == pytest.approx(-2.0, abs=0.15)
+
+
+def test_first_valid_sine_garbled_input_fails():
+    codes, flags = wake_sine()
+    with pytest.raises(measure.MeasureError):
+        measure.first_valid_sine_errors(codes, np.zeros_like(flags), RATIO)
+    with pytest.raises(measure.MeasureError):
+        measure.first_valid_sine_errors(codes[:10], flags[:10], RATIO)
+    with pytest.raises(measure.MeasureError):
+        measure.first_valid_sine_errors(codes, flags[:-1], RATIO)
+    dropped = flags.copy()
+    dropped[12] = False
+    with pytest.raises(measure.MeasureError):
+        measure.first_valid_sine_errors(codes, dropped, RATIO)
+    broken = codes.copy()
+    broken[15] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.first_valid_sine_errors(broken, flags, RATIO)
+    for ratio in (0, 0.5, 0.7):
+        with pytest.raises(measure.MeasureError):
+            measure.first_valid_sine_errors(codes, flags, ratio)

@@ -1,0 +1,43 @@
+nailpipe: wake-up from power-down into a sine near Nyquist, whole ADC co-simulated
+
+.param fs_mhz = 5
+.param cycles = 22
+.param amplitude = {0.5 * 10 ** (-1 / 20)}
+.param release = {2 * tper + 30n}
+
+.include $ROOT/benches/adc_sources.sp
+.include $ROOT/spice/nailpipe.sp
+.include $ROOT/spice/stage1.sp
+.include $ROOT/spice/stage2.sp
+.include $ROOT/spice/mdac2.sp
+.include $ROOT/spice/flash4.sp
+.include $ROOT/spice/conversion_control_cosim.sp
+
+vpd pd_s 0 pwl(0 {vdd} {release} {vdd} {release + 1n} 0)
+rpd pd_s pd 50
+
+* -1 dBFS differential sine from a 50 Ohm source, running through the power-down
+vinp_src vinp_s 0 sin(0.9 {amplitude / 2} {29 / 64 * fs_mhz * 1e6} 0 0 0)
+vinn_src vinn_s 0 sin(0.9 {-amplitude / 2} {29 / 64 * fs_mhz * 1e6} 0 0 0)
+rinp vinp_s vinp 50
+rinn vinn_s vinn 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 valid nailpipe
+.include $ROOT/benches/output_load.sp
+
+* same CMFB preset start as the wakeup bench
+.ic v(xdut.xstage1.xmdac.xota_ctl)=0 v(xdut.xstage1.xmdac.xota_sc1)=0 v(xdut.xstage1.xmdac.xota_sc2)=0
+.ic v(xdut.xstage2.xmdac.xota.ctl)=0 v(xdut.xstage2.xmdac.xota.sc1)=0 v(xdut.xstage2.xmdac.xota.sc2)=0
+
+.save v(p1) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)
+.tran 5n {cycles * tper}
+
+.control
+run
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(p1) v(pd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)
+.endc
+.end
