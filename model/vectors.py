@@ -10,7 +10,7 @@ from model.pipeline import ModelParams, Pipeline
 
 PERIOD_NS = 200.0
 WAKE_CYCLES = 1
-REFRESH_CYCLES = 2
+REFRESH_CYCLES = 3
 LATENCY = 2
 FORMAT = "nailpipe_vectors"
 

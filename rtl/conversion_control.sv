@@ -12,7 +12,8 @@ module conversion_control #(
     // en rises WAKE_CYCLES + 1 to WAKE_CYCLES + 2 periods after pd is released
     parameter int WAKE_CYCLES = 1,
     // enabled cycles before the first sample flagged valid
-    parameter int REFRESH_CYCLES = 2
+    // The third lets vcmi and the OTAs' first-stage common mode recover from the start of the phases.
+    parameter int REFRESH_CYCLES = 3
 ) (
     input  logic        p1,
     input  logic        pd,

@@ -4,7 +4,7 @@
 
 module conversion_control_cosim #(
     parameter int WAKE_CYCLES = 1,
-    parameter int REFRESH_CYCLES = 2
+    parameter int REFRESH_CYCLES = 3
 ) (
     input  logic [29:0] inputs,
     output logic [10:0] outputs

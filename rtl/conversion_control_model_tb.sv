@@ -7,7 +7,7 @@ module conversion_control_model_tb;
   localparam int DEPTH = 8192;
   localparam int MAX_EVENTS = 256;
   localparam int WAKE_CYCLES = 1;
-  localparam int REFRESH_CYCLES = 2;
+  localparam int REFRESH_CYCLES = 3;
 
   // 5 MS/s phases and comparator windows after the start of the sampling cycle: each code turns to junk when its
   // comparators latch and holds the new decision from 1 ns later

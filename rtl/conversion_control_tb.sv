@@ -6,7 +6,7 @@ module conversion_control_tb;
 
   localparam real PERIOD = 200.0;
   localparam int WAKE_CYCLES = 1;
-  localparam int REFRESH_CYCLES = 2;
+  localparam int REFRESH_CYCLES = 3;
   localparam real WAKE_MIN_NS = 400.0;
   localparam int DEPTH = 4096;
 

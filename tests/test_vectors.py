@@ -18,10 +18,10 @@ def start(release_ns=437.0):
 
 def test_wake_after_reset_release():
     en, valid = vectors.wake_schedule(start(437.0), 20)
-    # first edge after 437 ns is cycle 3, en two edges later, valid two refreshes and two cycles after that
+    # first edge after 437 ns is cycle 3, en two edges later, valid three refreshes and two cycles after that
     assert list(np.nonzero(en)[0][:1]) == [5]
-    assert list(np.nonzero(valid)[0][:1]) == [9]
-    assert en[5:].all() and valid[9:].all()
+    assert list(np.nonzero(valid)[0][:1]) == [10]
+    assert en[5:].all() and valid[10:].all()
 
 
 @pytest.mark.parametrize("release, first_en", [(11 * P - 2.0, 13), (11 * P + 2.0, 14)])
@@ -30,7 +30,7 @@ def test_release_either_side_of_an_edge(release, first_en):
     en, valid = vectors.wake_schedule(events, 30)
     assert en[10] == 1 and en[11] == 0
     assert np.nonzero(en[11:])[0][0] + 11 == first_en
-    assert np.nonzero(valid[11:])[0][0] + 11 == first_en + 4
+    assert np.nonzero(valid[11:])[0][0] + 11 == first_en + 5
 
 
 def test_pulse_between_edges_restarts_the_wake_up():
@@ -38,7 +38,7 @@ def test_pulse_between_edges_restarts_the_wake_up():
     en, valid = vectors.wake_schedule(events, 40)
     assert en[20] == 1 and valid[20] == 1
     assert en[21] == 0 and en[22] == 0 and en[23] == 1
-    assert valid[26] == 0 and valid[27] == 1
+    assert valid[27] == 0 and valid[28] == 1
 
 
 def test_overlapping_pd_and_reset_release_on_the_later():
