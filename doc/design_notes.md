@@ -380,6 +380,23 @@ a spread of about 1.1 mV, which is the 2 mV step of the trip ramp and not an off
 2.9 to 10.3 mV (stage) and 4.0 to 11.6 mV (flash) at slow_hot from six and eight instances, so the spread is a
 coarse estimate.
 
+**The first valid code after a long power-down read one LSB off at slow_cold.** Woken into a -1 dBFS sine at
+29/64 fs, the first code flagged valid read 1.05 LSB from a sine fit of the 12 codes after it, while those codes
+lay within 0.43 LSB (signoff sim wakeup_sine at slow_cold, mdac1 extracted, before the OTA redesign). Probes of a
+copy of the deck at that sample, the third enabled one, found two things unsettled. The top-plate switches find
+the summing nodes near 0.29 V after power-down, so the first sample phase pulls vcmi and vcas down by about
+0.3 V, and the divider recovers by about 2.6 times a cycle; at the third sample the stage-1 summing nodes were
+still 68 to 78 mV low and the residue 0.19 LSB (tt) and 0.34 LSB (slow_cold) short. The OTA's first-stage common
+mode also starts 0.29 V above cm1 when the bias comes up and relaxes only through RA into CA, in about 0.3 us,
+while the output stage holds the outputs near 0.2 V against the preset switches, so that ctl is pulled down by
+0.2 V at the first refresh. The stage-2 output common mode was then 19 mV low at slow_cold, which moves the
+flash trips by about 0.6 LSB. The ladder taps and ibias had settled two cycles after release. valid now rises one
+cycle later (REFRESH_CYCLES = 3), which the 2 us allow. In scratch runs at slow_cold, switches from x1 and x2 to
+cm1 in the preset and a divider of a third of the resistance removed both causes with two refreshes, but they
+are not in the design: the switches need the drawn OTA redrawn once more. With the redesigned OTA the first
+valid code reads 0.32 LSB at tt and 0.81 LSB at slow_cold against the fit (signoff sim wakeup_sine at commit
+e427a00's design, 2026-12-21), and wakeup reads 1.57 us.
+
 ## Place and route
 
 The conversion control goes through the stock OpenROAD flow on sky130hd (`flow/orfs.sh`, `make flow`), timed at
