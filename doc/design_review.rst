@@ -143,7 +143,8 @@ so.
      - Serious
      - The preset now equals the settled state (the replica of case 18), and Cs is twice the sense
        capacitance (four times until the sense capacitors grew for case 23). The preset ends on the edge that starts the phases, the phases start on the first gated
-       clock edge after release, and valid rises with the third enabled sample.
+       clock edge after release, and valid rises with the fourth enabled sample (the third until the wake
+       into a sine showed vcmi and the OTA's first-stage common mode unsettled at it).
      - wakeup bench with its short power-down pulse (rows wakeup and wakeup_valid_codes). The full signoff
        run of 2026-12-21 (commit 6c48fb4) reads 1.37 us at every corner with no code flagged valid over 1 LSB
        off.

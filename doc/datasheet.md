@@ -75,8 +75,10 @@ While pd is high the bias generator is off with every bias gate at its rail, the
 vrefp and vrefn, every switch is open, every comparator is held in reset and the CMFB capacitors are preset. The
 bench clocks keep running, so the control gates its own clock with a kit clock-gate cell and only its pd
 synchroniser toggles. After pd falls the bias starts at once, the phases start on the first gated p1 edge (0.4 to
-0.6 us after release) with the CMFB preset ending on that edge, and valid rises with the third enabled sample,
-after the CMFB has refreshed twice. A pd pulse that no p1 edge sees still restarts the sequence.
+0.6 us after release) with the CMFB preset ending on that edge, and valid rises with the fourth enabled sample,
+after the CMFB has refreshed three times. The third refresh lets vcmi, which the first sample phase pulls down
+by about 0.3 V, and the OTAs' first-stage common mode recover, so that the first valid code of a moving input is
+as good as the later ones. A pd pulse that no p1 edge sees still restarts the sequence.
 
 ## Results
 
