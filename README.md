@@ -34,54 +34,46 @@ word.
 
 ## Results
 
-Every figure below comes from one run, the clean-clone CI run of commit 84244bb on 2026-12-21 (`CI=true bash
+Every figure below comes from one run, the clean-clone CI run of commit 57cb7ac on 2026-12-22 (`CI=true bash
 .ci/run` with an empty HOME), which ran `signoff run` on each configuration with the KLU solver. Its corners are
 tt (27 C, 1.8 V), slow_hot (ss, 125 C, 1.71 V), slow_cold (ss, -40 C, 1.71 V), fast_hot (ff, 125 C, 1.89 V) and
 fast_low_hot (ff, 125 C, 1.71 V). mdac1 is drawn in Magic (doc/mdac1.png), and every bench that contains stage 1
 simulates its extracted netlist; every other block is its schematic. doc/datasheet.md gives every row at every
 corner with the netlist behind it, the plots and the power by block.
 
-The logic and flow rows run once, with no corner: Icarus has none, and the flow times the kit's slow Liberty
-view (ss, -40 C, 1.60 V) and its fast one (ff, -40 C, 1.95 V) itself. Every row of the specification is met at
-the four older corners. At fast_low_hot settling misses (2.46 mV, the static error of mdac1's 45.8 dB of loop
-gain) and both margins are void, because the common-mode loops have 17.8 and 18.8 dB at 1 kHz, under the 20 dB
-that ota_loop asks before it trusts a margin (68.2 and 102.5 deg from the phase at crossover). The
-OTA's output stage has too little headroom at 1.71 V and 125 C with fast transistors, and these rows stay open
-until it is resized. Of the project's own rows, ota_loop_gain misses at every corner (45.8 to 59.6 dB),
-settling_cm at the hot corners, and comparator_threshold in its shifted common-mode cases (0.27 to 1.09 mV with
-the input pair at 0.9 V). pd_current reads 7.18 uA, against 9.17 uA in the run at commit 6c48fb4. The logic
-netlist gained two reset synchronisers in between, and the figure follows the state in which the operating point
-starts ten flash latches, some with internal nodes above the supply (signoff/pending). The planted logic fault
-stage2_on_p1_rising is not caught (below). `signoff/pending` lists every open item with its reason.
+Every row of the specification is met at all five corners. The sine near Nyquist reads 49.92 dB at tt (47.10 dB
+at 10 MS/s, a stretch row), dc_linearity 0.467 LSB at every corner and 0.53 to 0.93 LSB in the five mismatch
+samples, settling 0.19 to 1.19 mV, pm_dm 70.6 to 73.7 deg and pm_cm 109.0 to 111.2 deg. The wake-up takes
+1.57 us at every corner with no code flagged valid over 1 LSB off, pd_current reads 7.00 uA at fast_hot and the
+ADC draws 1.28 mW at tt. The logic and flow rows run once, with no corner: Icarus has none, and the flow times
+the kit's slow Liberty view (ss, -40 C, 1.60 V) and its fast one (ff, -40 C, 1.95 V) itself. Of the project's
+own rows, ota_loop_gain misses at fast_hot and fast_low_hot (58.1 and 55.8 dB, 61.0 to 61.6 dB elsewhere), and
+comparator_threshold in its shifted common-mode cases (28.4 to 29.6 mV; the outer trips of the 4-input StrongARM
+move by about twice the common-mode shift). settling_cm reads 3.6 to 8.7 mV, and the first code flagged valid
+after a wake into a sine near Nyquist lies 0.20 to 0.81 LSB from a fit of the later codes. `signoff/pending`
+lists every open item with its reason, and nailpipe ends SIGNOFF OPEN.
 
 `signoff run signoff/mdac1.toml` judges mdac1 as drawn: zero DRC errors in the KLayout deck and in Magic's full
-rules, an LVS match against spice/mdac1.sp and the leaf schematics, and the planted layout fault caught by LVS.
-mdac1's own differential margin on its extracted netlist reads 67.2, 70.1, 67.3 and 66.7 deg at tt, slow_hot,
-slow_cold and fast_hot and is void at fast_low_hot, so that configuration ends SIGNOFF OPEN. Five corner
-crossings outside CI (`make crossings`) are recorded in doc/design_notes.md, with their misses in signoff/pending.
+rules, an LVS match against spice/mdac1.sp and the leaf schematics, the planted layout fault caught by LVS, and
+mdac1's own margins at the five corners. It ends SIGNOFF PASS. The corner crossings outside CI (`make crossings`)
+are recorded in doc/design_notes.md, with their misses in signoff/pending.
 
-Three planted faults are caught: ladder_segment_decimal (model_sndr 42.2 to 42.6 dB in its six samples),
-stage1_count_undelayed (logic_bench) and, in mdac1.toml, unit_on_wrong_side (LVS). miller_cap_decimal aims at
-pm_dm, which already misses at fast_low_hot, so signoff cannot see it turn the row from pass to fail; it was
-caught with the four older corners. stage2_on_p1_rising, the stage-2 count captured on p1 rising, is not caught:
-both edges of p1 lie inside t2's valid window, so every word stays the same, and the flow stops on its hold
-violation instead of printing a figure. Both stand in signoff/pending. The CI run ended SIGNOFF FAIL because the
-line for miller_cap_decimal was not there yet; it was added after the run.
+Four planted faults are caught: ladder_segment_decimal (model_sndr), stage1_count_undelayed (logic_bench),
+miller_cap_decimal (pm_dm) and, in mdac1.toml, unit_on_wrong_side (LVS). stage2_on_p1_rising, the stage-2 count
+captured on p1 rising, is not caught: both edges of p1 lie inside t2's valid window, so every word stays the
+same, and the flow stops on its hold violation instead of printing a figure. It stands in signoff/pending.
 
 ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop and the model's loop and
-comparator decks, which ask for Sparse. In the CI run, with eight simulations sharing the eight cores, the
-benches took these times a run: sine at tt 48 minutes and at 10 MS/s 47, dc_levels 16 to 18 minutes,
-comparator 17 to 20 minutes (three common modes), wakeup 14 to 15 minutes, model 7 to 8 minutes at a nominal run
-and 3.5 to 6 at a mismatch sample, power 7 minutes, settling 3 to 4 minutes, flow 4 minutes, pd_current and
-ota_loop 1 to 2 minutes, and bias_startup, sampler and logic under a minute. The whole `.ci/run` took 6637 s
-(111 minutes) and stopped after signoff, so the unit tests did not run in it: mdac1.toml 3 minutes, nailpipe's
-spec check 95 minutes and its planted faults 12 minutes (the model fault's six model runs). Other simulations of
-this work ran beside it on one to three cores for about a third of that time. Signoff queues the 10 MS/s sine, a stretch row,
-among the last runs, so it ran alone for its last 20 minutes. That is close to CI's limit of 120 minutes and
-nearly four times the 30 minutes that CI aims at. `make test` now runs the unit tests (9 minutes alone) beside
-signoff; that change and the pending line for miller_cap_decimal came after the run and have not been through
-CI yet.
-
+comparator decks, which ask for Sparse. In the CI run, with eight simulations sharing the eight
+cores, the benches took these times a run: sine at tt 38 minutes and at 10 MS/s 35, dc_levels 14 minutes,
+comparator 12 to 14 minutes (three common modes), wakeup 11 to 12 minutes, wakeup_sine 9 to 10 minutes, model
+6 minutes at a nominal run and 3 at a mismatch sample, power 6 minutes, settling 3 minutes, flow 3 minutes,
+ota_loop 1 to 2 minutes, pd_current 1.5 minutes, and bias_startup, sampler and logic under a minute, about 464
+core-minutes in all. The whole `.ci/run` took 5114 s (85 minutes): mdac1.toml 3 minutes, nailpipe's spec check
+74 minutes and its planted faults 9 minutes, with the unit tests (205 passed, 7 minutes) beside them. Signoff
+queues the 10 MS/s sine, a stretch row, among the last runs, so it started at 38 minutes and ran alone for its
+last 13. No other simulation ran on the machine during the run. That is within CI's limit of 120 minutes, and
+nearly three times the 30 minutes that CI aims at; on two cores the same work would not finish within the limit.
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem,

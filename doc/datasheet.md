@@ -82,7 +82,7 @@ as good as the later ones. A pd pulse that no p1 edge sees still restarts the se
 
 ## Results
 
-Every figure in this table comes from the clean-clone CI run of commit 84244bb on 2026-12-21, which ran
+Every figure in this table comes from the clean-clone CI run of commit 57cb7ac on 2026-12-22, which ran
 `signoff run` on each configuration with the KLU solver. The Source column says whether a figure comes from the
 model, the schematic or the extracted layout: "extracted mdac1" means that stage 1's MDAC is the netlist
 extracted from its Magic layout and every other block is its schematic. Rows marked stretch gate nothing. The
@@ -92,59 +92,61 @@ the loop bench does not trust; the phase at crossover gives the figure in parent
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot | fast_low_hot |
 |---|---|---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 47.69 | | | | |
-| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | 48.57 | | | | |
+| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 49.92 | | | | |
+| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | 47.10 | | | | |
 | dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | extracted mdac1 | 0.467 | 0.467 | 0.467 | 0.467 | 0.467 |
-| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.47, 0.47, 0.93, 0.67, 0.80 | | | | |
+| dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.67, 0.87, 0.93, 0.53, 0.80 | | | | |
 | dc_end_codes, end codes against 4 and 251 | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 | 0 |
-| settling, stage-1 residue error | at most 2 mV | extracted mdac1 | 0.21 | 0.76 | 0.05 | 0.88 | 2.46 |
-| pm_dm, OTA differential loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 67.2 | 70.1 | 67.3 | 66.7 | void (68.2) |
-| pm_cm, OTA common-mode loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 100.1 | 101.9 | 100.8 | 101.0 | void (102.5) |
-| wakeup, release to first good valid code | at most 2 us | extracted mdac1 | 1.37 | 1.37 | 1.37 | 1.37 | 1.37 |
+| settling, stage-1 residue error | at most 2 mV | extracted mdac1 | 0.19 | 1.19 | 0.40 | 0.28 | 0.50 |
+| pm_dm, OTA differential loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 70.8 | 73.7 | 70.8 | 70.6 | 71.1 |
+| pm_cm, OTA common-mode loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 109.0 | 111.2 | 109.8 | 109.2 | 109.0 |
+| wakeup, release to first good valid code | at most 2 us | extracted mdac1 | 1.57 | 1.57 | 1.57 | 1.57 | 1.57 |
 | wakeup_code, settled code against the ideal one | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 | 0 |
 | wakeup_valid_codes, valid codes over 1 LSB off | 0 | extracted mdac1 | 0 | 0 | 0 | 0 | 0 |
-| bias_startup, to within 2% of the final current | at most 1 us | schematic | 0.051 | 0.058 | 0.056 | 0.374 | 0.046 |
-| pd_current, supply and reference current in power-down | at most 10 uA | extracted mdac1 | | | | 7.18 | |
-| power at 5 MS/s, control as kit cells | at most 7 mW | extracted mdac1 | 1.11 | | | | |
-| model_sndr, model near Nyquist, 3 mismatch samples | at least 46 dB | model | | 47.98, 48.54, 48.20 | 48.35, 48.70, 48.32 | | |
-| model_sndr_48 (stretch), model without mismatch | at least 48 dB | model | | 48.64 | 48.69 | | |
-| model_agreement, stage-1 residue, model against transistors | at most 1.5 mV | model, extracted mdac1 | 0.82 | 0.68 | 0.94 | 0.91 | 0.89 |
+| bias_startup, to within 2% of the final current | at most 1 us | schematic | 0.051 | 0.057 | 0.056 | 0.368 | 0.038 |
+| pd_current, supply and reference current in power-down | at most 10 uA | extracted mdac1 | | | | 7.00 | |
+| power at 5 MS/s, control as kit cells | at most 7 mW | extracted mdac1 | 1.28 | | | | |
+| model_sndr, model near Nyquist, 3 mismatch samples | at least 46 dB | model | | 47.99, 48.55, 48.19 | 48.40, 48.69, 48.31 | | |
+| model_sndr_48 (stretch), model without mismatch | at least 48 dB | model | | 48.64 | 48.72 | | |
+| model_agreement, stage-1 residue, model against transistors | at most 1.5 mV | model, extracted mdac1 | 0.82 | 1.08 | 0.72 | 0.81 | 0.84 |
 | logic_bench, failures against the model's vectors | 0 | RTL and kit-cell netlist | 0 | | | | |
-| logic_vectors, vectors compared | at least 1000 | RTL and kit-cell netlist | 1587 | | | | |
+| logic_vectors, vectors compared | at least 1000 | RTL and kit-cell netlist | 1579 | | | | |
 | logic_reset, unknown output bits after reset | 0 | RTL and kit-cell netlist | 0 | | | | |
 | flow_violations, routed DRC and antenna violations | 0 | routed layout | 0 | | | | |
-| flow_setup, worst setup slack, slow and fast, 5% derate | at least 0 ns | routed layout | 19.10 | | | | |
-| flow_hold, worst hold slack, slow and fast, 5% derate | at least 0 ns | routed layout | 0.126 | | | | |
-| ota_loop_gain, mdac1 loop gain at 1 kHz | at least 60 dB | extracted mdac1 | 59.4 | 57.2 | 59.6 | 52.3 | 45.8 |
-| settling_cm, stage-1 output common mode against vcm | at most 10 mV | extracted mdac1 | 8.1 | 16.8 | 7.7 | 17.0 | 24.3 |
+| flow_setup, worst setup slack, slow and fast, 5% derate | at least 0 ns | routed layout | 19.17 | | | | |
+| flow_hold, worst hold slack, slow and fast, 5% derate | at least 0 ns | routed layout | 0.105 | | | | |
+| ota_loop_gain, mdac1 loop gain at 1 kHz | at least 60 dB | extracted mdac1 | 61.5 | 61.0 | 61.6 | 58.1 | 55.8 |
+| settling_cm, stage-1 output common mode against vcm | at most 10 mV | extracted mdac1 | 3.6 | 8.7 | 8.3 | 5.4 | 7.3 |
+| wakeup_first_code, first valid code after a wake into a sine, against a fit of the later codes | at most 1 LSB | extracted mdac1 | 0.32 | 0.20 | 0.81 | 0.25 | 0.36 |
 | sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | schematic | 86.4 | 118.4 | 156.9 | 69.8 | 85.2 |
 | comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | schematic | 28.7 | 29.6 | 29.0 | 28.4 | 29.2 |
 | comparator_decision, 1 mV input | at most 3 ns | schematic | 1.42 | 2.04 | 2.10 | 1.21 | 1.40 |
 
-The rows that miss stand in signoff/pending with their reasons. At fast_low_hot the OTA's output-stage loads run
-at about 0.5 V of overdrive and keep about 0.58 V across them at the top of the residue, so the OTA gain falls
-to 62.2 dB, mdac1's loop gain to 45.8 dB and its common-mode loop gain to 17.8 dB. That leaves settling 2.46 mV
-of static error and both margins void. comparator_threshold misses because the outer trips of the 4-input
-StrongARM move by about twice the common-mode difference between the input pair and the taps.
+The rows that miss stand in signoff/pending with their reasons. ota_loop_gain misses at the two fast 125 C
+corners, where the pair and cascode of the OTA's first stage run at 0.17 V of saturation voltage with under
+0.1 V of margin each, so the first stage gives about 35 dB; settling still holds there (0.28 and 0.50 mV).
+comparator_threshold misses because the outer trips of the 4-input StrongARM move by about twice the
+common-mode difference between the input pair and the taps.
 
 ## Power by block
 
-`make power-split` at commit 28470a8 (schematic cells with the extracted mdac1, tt, 27 C, 1.8 V) converts the
+`make power-split` at commit 57cb7ac (schematic cells with the extracted mdac1, tt, 27 C, 1.8 V) converts the
 -1 dBFS sine of the power bench at 5 MS/s and reads each block's supply and reference current through a 1 mOhm
 sense resistor, averaged over four cycles after the CMFB preset. Each stage includes its six comparators and
-its DAC switches.
+its DAC switches. The two stages rose from 0.43 to 0.52 and from 0.42 to 0.50 mW with the redesigned OTA, whose
+output stage has eight units a side instead of six.
 
 | Block | Power (mW) |
 |---|---|
-| stage 1 (mdac1, OTA, six comparators) | 0.432 |
-| stage 2 (mdac2, OTA, six comparators) | 0.419 |
-| clock_gate | 0.079 |
+| stage 1 (mdac1, OTA, six comparators) | 0.517 |
+| stage 2 (mdac2, OTA, six comparators) | 0.504 |
+| clock_gate | 0.080 |
 | ladder, from the reference | 0.061 |
 | flash | 0.060 |
 | bias | 0.055 |
-| conversion control | 0.008 |
+| conversion control | 0.007 |
 | power-down inverter | under 0.001 |
-| total | 1.114 |
+| total | 1.285 |
 
 ## Model of errors and noise
 
@@ -166,16 +168,16 @@ compared with the transistors on the stage-1 residue at 14 inputs (plus and minu
 of every threshold), at the D that the transistors' comparators chose, in a transient of stage 1 (extracted
 mdac1) with stage 2 as its load.
 
-The figures below come from the clean-clone CI run at commit 84244bb on 2026-12-21 (model, with block
+The figures below come from the clean-clone CI run at commit 57cb7ac on 2026-12-22 (model, with block
 simulations on the schematic cells and the extracted mdac1). The mismatch rows use three fixed-seed samples.
 
 | Corner | T0 stage 1 / 2 (dB) | Crossover stage 1 (MHz) | Margin stage 1 (deg) | Sampled noise stage 1 (uV rms, estimate) | Amplify noise stage 1 (uV rms at its output, estimate) |
 |---|---|---|---|---|---|
-| tt | 59.4 / 58.2 | 13.0 | 67.2 | 81 | 526 |
-| slow_hot | 57.1 / 56.1 | 10.4 | 70.2 | 89 | 586 |
-| slow_cold | 59.6 / 58.8 | 10.2 | 67.6 | 69 | 402 |
-| fast_hot | 52.3 / 50.8 | 14.7 | 66.7 | 96 | 698 |
-| fast_low_hot | 45.7 / 44.2 | 13.2 | 68.2 | 97 | 682 |
+| tt | 61.5 / 60.3 | 13.6 | 70.9 | 81 | 543 |
+| slow_hot | 60.9 / 59.8 | 11.1 | 73.7 | 89 | 610 |
+| slow_cold | 61.6 / 60.8 | 10.3 | 71.1 | 69 | 411 |
+| fast_hot | 58.1 / 56.5 | 17.0 | 70.5 | 97 | 745 |
+| fast_low_hot | 55.8 / 54.1 | 15.6 | 71.0 | 97 | 739 |
 
 In the mismatch samples the comparator offsets spread by 1.5 to 10.3 mV (stage) and 2.4 to 11.6 mV (flash), and
 the MIM unit by 0.06 to 0.08%. The offset spread comes from six and eight instances, so it is a coarse estimate,
@@ -196,11 +198,11 @@ Each plot is made by `make plots` from the run that its bottom line names.
 
 ![mdac1 as drawn in Magic](mdac1.png)
 
-The spectrum and wake-up plots come from `signoff sim signoff/nailpipe.toml sine wakeup --corner tt` at commit
-b9cd5a5 (extracted mdac1), whose circuits equal those of the CI run; the sine read 47.69 dB there too. The wake-up
-plot shows the first release, 30 ns into a cycle, and the 180 ns power-down pulse in cycle 14. The model's ramp
-uses the parameters and draw of the first mismatch sample of `signoff sim signoff/nailpipe.toml model --corner
-slow_hot --samples 2`, 16,384 noiseless samples from -0.52 to +0.52 V. The layout picture is drawn by KLayout
+The spectrum and wake-up plots come from the sine and wakeup runs at tt of the clean-clone CI run at commit
+57cb7ac (extracted mdac1), drawn by `make plots` with PLOTS_RUN naming that run's folder. The wake-up plot shows
+the first release, 30 ns into a cycle, and the 180 ns power-down pulse in cycle 14. The model's ramp uses the
+parameters and draw of the first slow_hot mismatch sample of the same run, 16,384 noiseless samples from -0.52
+to +0.52 V. The layout picture is drawn by KLayout
 from build/layout/mdac1.gds (`make layout-png`).
 
 ## Changes from the original design
