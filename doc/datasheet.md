@@ -87,8 +87,7 @@ Every figure in this table comes from the clean-clone CI run of commit 57cb7ac o
 model, the schematic or the extracted layout: "extracted mdac1" means that stage 1's MDAC is the netlist
 extracted from its Magic layout and every other block is its schematic. Rows marked stretch gate nothing. The
 logic and flow rows run once, with no corner, and the flow times the kit's slow (ss, -40 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty views with a 5% derate. A void margin is a loop with under 20 dB at 1 kHz, which
-the loop bench does not trust; the phase at crossover gives the figure in parentheses.
+(ff, -40 C, 1.95 V) Liberty views with a 5% derate.
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot | fast_low_hot |
 |---|---|---|---|---|---|---|---|
