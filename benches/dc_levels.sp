@@ -49,13 +49,20 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
 .include $ROOT/benches/output_load.sp
 
 .save v(p1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)
+.save v(p1e) v(p2e) v(vcm) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
 .tran 5n {cycles * tper}
 
 .control
+* The control's co-simulation makes ngspice lower trtol from 7 to 1. Neither bench changes pd, and with 7 they
+* read the same codes in about 0.6 of the time.
+set xtrtol=7
 run
-linearize
 set wr_singlescale
 set wr_vecnames
+
+* stage outputs at the time points themselves, so that the sampling edges are not smeared
+wrdata cm.txt v(p1e) v(p2e) v(vcm) v(xdut.r1p) v(xdut.r1n) v(xdut.r2p) v(xdut.r2n)
+linearize
 wrdata codes.txt v(p1) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(valid)
 .endc
 .end

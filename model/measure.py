@@ -220,6 +220,22 @@ def crossings(table, vdd, name):
     return time[1:][high[1:] & ~high[:-1]], time[1:][~high[1:] & high[:-1]]
 
 
+def common_mode_at_edges(table, vdd, clock, plus, minus, reference, start, stop):
+    """Common mode of plus and minus against reference at each falling edge of clock inside [start, stop), in V.
+
+    The edges are the clock's falling crossings of vdd/2, where the next block samples the pair.
+    """
+    time = table["time"]
+    _, falling = crossings(table, vdd, clock)
+    edges = falling[(falling >= start) & (falling < stop)]
+    if len(edges) == 0:
+        raise MeasureError(f"{clock} has no falling edge between {start:g} and {stop:g} s")
+    common = (_column(table, plus) + _column(table, minus)) / 2 - _column(table, reference)
+    if not np.all(np.isfinite(common)):
+        raise MeasureError(f"{plus} or {minus} holds a value that is not a number")
+    return np.interp(edges, time, common)
+
+
 def ramp_linearity(codes, bits=8):
     """DNL and INL in LSB from the code histogram of a uniform ramp that overdrives both end codes.
 

@@ -139,6 +139,50 @@ def test_sample_codes_missing_column(tmp_path):
         measure.sample_codes(measure.read_table(path), 200e-9, 150e-9, 1.8)
 
 
+# common mode at the sampling edges
+
+def common_mode_table(levels, between=0.02, period=200e-9, step=1e-9, vdd=1.8):
+    """A clock that falls 94 ns into each cycle, and a pair whose common mode is levels[n] up to that edge."""
+    time = np.arange(0, len(levels) * period, step)
+    phase = time % period
+    cycle = (time // period).astype(int)
+    held = np.where(phase < 95e-9, np.asarray(levels)[cycle], between)
+    return {"time": time, "v(clk)": vdd * (phase < 94e-9), "v(a)": 0.9 + held + 0.1, "v(b)": 0.9 + held - 0.1,
+            "v(cm)": np.full(len(time), 0.9)}
+
+
+def test_common_mode_at_edges_reads_the_held_level():
+    table = common_mode_table([-0.008, 0.003, -0.005])
+    read = measure.common_mode_at_edges(table, 1.8, "clk", "a", "b", "cm", 0, 1)
+    assert read == pytest.approx([-0.008, 0.003, -0.005], abs=2e-4)
+    assert measure.worst(read) == pytest.approx(-0.008, abs=2e-4)
+
+
+def test_common_mode_at_edges_worst_in_either_order():
+    for levels in ([0.004, -0.012], [-0.012, 0.004]):
+        read = measure.common_mode_at_edges(common_mode_table(levels), 1.8, "clk", "a", "b", "cm", 0, 1)
+        assert measure.worst(read) == pytest.approx(-0.012, abs=2e-4)
+
+
+def test_common_mode_at_edges_window_and_swapped_edge():
+    table = common_mode_table([0.001, -0.009, 0.002])
+    inside = measure.common_mode_at_edges(table, 1.8, "clk", "a", "b", "cm", 200e-9, 400e-9)
+    assert inside == pytest.approx([-0.009], abs=2e-4)
+    # the level between edges is 20 mV: a rising-edge reading would return it
+    assert abs(inside[0]) < 0.015
+
+
+def test_common_mode_at_edges_rejects_missing_input():
+    table = common_mode_table([0.001, 0.002])
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_at_edges(table, 1.8, "clk", "a", "absent", "cm", 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_at_edges(table, 1.8, "clk", "a", "b", "cm", 1, 2)
+    table["v(a)"][5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.common_mode_at_edges(table, 1.8, "clk", "a", "b", "cm", 0, 1)
+
+
 # wake-up
 
 def test_wakeup_first_good_valid_code():
