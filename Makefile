@@ -10,12 +10,17 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 all: netlists cosim synth layout
 
-netlists: $(NETLISTS) build/power/nailpipe.sp
+netlists: $(NETLISTS) build/power/nailpipe.sp build/pd_current/nailpipe.sp
 
 # the power split bench's copy of the top level, with a sense resistor in each block's supply and reference nodes
 build/power/nailpipe.sp: spice/nailpipe.sp benches/sense_supplies.py
 	@mkdir -p build/power
 	$(PYTHON) benches/sense_supplies.py $< $@
+
+# the power-down bench's copy, which senses the common-mode input too
+build/pd_current/nailpipe.sp: spice/nailpipe.sp benches/sense_supplies.py
+	@mkdir -p build/pd_current
+	$(PYTHON) benches/sense_supplies.py --nodes vdd,vrefp,vrefn,vcm $< $@
 
 # xschem exits 0 on some failures, so the netlist itself is checked
 build/xschem/%.spice: xschem/%.sch

@@ -1,12 +1,13 @@
 """Write a copy of a SPICE level with a 1 mOhm sense resistor in each instance's supply and reference nodes.
 
-The power split bench includes the copy; the product netlist carries no sense resistors. A zero-volt source would
-read the current directly, but each one adds a branch current that must converge, and they made the run about
-ten times slower.
+The power split and power-down benches include such copies; the product netlist carries no sense resistors. A
+zero-volt source would read the current directly, but each one adds a branch current that must converge, and they
+made the power split run about ten times slower. A copy of the power-down deck at fast_hot with sources had not
+finished after 13 minutes, where the same deck with resistors took 95 s.
 """
 
+import argparse
 import re
-import sys
 
 NODES = ("vdd", "vrefp", "vrefn")
 SENSE_OHMS = "1m"
@@ -48,9 +49,12 @@ def sense(text, nodes=NODES):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: sense_supplies.py IN OUT")
-    with open(sys.argv[1]) as source:
-        text = sense(source.read())
-    with open(sys.argv[2], "w") as target:
+    parser = argparse.ArgumentParser(description="copy a SPICE level with sense resistors in its supply nodes")
+    parser.add_argument("source_file", metavar="IN")
+    parser.add_argument("target_file", metavar="OUT")
+    parser.add_argument("--nodes", default=",".join(NODES), help="comma-separated supply and reference nodes")
+    arguments = parser.parse_args()
+    with open(arguments.source_file) as source:
+        text = sense(source.read(), tuple(arguments.nodes.split(",")))
+    with open(arguments.target_file, "w") as target:
         target.write(text)

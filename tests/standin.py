@@ -10,12 +10,14 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$", re.M)
 
 
-def run_deck(folder, deck, cells, drop_includes=False):
-    """Return the figures that the deck prints; drop_includes leaves out its .include lines."""
+def run_deck(folder, deck, cells, drop_includes=False, kit=True):
+    """Return the figures that the deck prints; drop_includes leaves out its .include lines, and stand-ins without
+    kit devices can leave out the kit, which takes about 12 s to load."""
     body = (ROOT / "benches" / deck).read_text().split("\n", 1)[1]
     if drop_includes:
         body = "\n".join(line for line in body.split("\n") if not line.startswith(".include"))
-    text = f"* {deck} on stand-in cells\n.lib {KIT} tt\n.param vdd=1.8\n.temp 27\n{cells}\n{body}"
+    models = f".lib {KIT} tt\n" if kit else ""
+    text = f"* {deck} on stand-in cells\n{models}.param vdd=1.8\n.temp 27\n{cells}\n{body}"
     path = Path(folder).resolve() / "run.sp"
     path.write_text(text)
     (path.parent / ".spiceinit").write_text("set num_threads=1\n")

@@ -47,3 +47,9 @@ def test_an_instance_without_supply_fails():
 def test_an_instance_outside_a_subcircuit_fails():
     with pytest.raises(ValueError):
         sense("xone a vdd one\n")
+
+
+def test_a_chosen_node_list_senses_the_common_mode_but_not_a_longer_name():
+    text = sense(".subckt top vdd vcm\nxone vcmi vcm vdd one\n.ends top\n", ("vdd", "vcm"))
+    assert "xone vcmi vcm_xone vdd_xone one" in text
+    assert "r_sense_vcm_xone vcm vcm_xone 1m" in text
