@@ -120,7 +120,8 @@ def report(raw, supply_node=SUPPLY_NODE, limit=LIMIT_V):
     error = None
     if above:
         listed = ", ".join(f"{node} {volts:.3f} V" for node, volts in above)
-        error = f"{len(above)} nodes start more than {limit} V above the {supply:.3f} V supply: {listed}"
+        count = "1 node starts" if len(above) == 1 else f"{len(above)} nodes start"
+        error = f"{count} more than {limit} V above the {supply:.3f} V supply: {listed}"
     return lines, error
 
 
