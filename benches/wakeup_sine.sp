@@ -34,10 +34,6 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
 .tran 5n {cycles * tper}
 
 .control
-* The control's co-simulation makes ngspice lower trtol from 7 to 1. This bench only releases pd, which the control
-* takes through its synchroniser, and reads the same codes with 7 in about 0.6 of the time. The wakeup bench keeps 1:
-* its power-down pulse reaches the control at once, and a step rejected after it stops Icarus ('time reversal').
-set xtrtol=7
 run
 linearize
 set wr_singlescale
