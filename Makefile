@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists sim test unit-test clean crossings
 
-all: netlists cosim synth layout
+all: netlists cosim synth layout layout-netlist
 
 netlists: $(NETLISTS) build/power/nailpipe.sp
 
@@ -151,9 +151,18 @@ LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 PYTHON_EXE ?= python3
 MDAC1_TCL := layout/mdac1.tcl layout/mdac1_shapes.tcl layout/mdac1_dac.tcl layout/mdac1_ota.tcl
 
-.PHONY: layout layout-png
+.PHONY: layout layout-netlist layout-png
 
 layout: build/layout/mdac1.gds
+
+# the netlist that every bench simulates for mdac1: Magic's extraction with each set of parallel fingers as one device
+# signoff extract hands back the netlist that a configuration names in extracted, so Magic's own comes from
+# signoff/mdac1.toml, which names none.
+layout-netlist: build/layout/mdac1_merged.spice
+
+build/layout/mdac1_merged.spice: build/layout/mdac1.gds $(NETLISTS) spice/mdac1.sp layout/merge_parallel.py
+	signoff extract signoff/mdac1.toml mdac1
+	$(PYTHON) layout/merge_parallel.py build/extracted/mdac1.spice $@
 
 # Magic goes on after a script error, so its log is checked as well as the file
 build/layout/mdac1.gds: $(MDAC1_TCL)
