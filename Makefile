@@ -156,12 +156,12 @@ MDAC1_TCL := layout/mdac1.tcl layout/mdac1_shapes.tcl layout/mdac1_dac.tcl layou
 layout: build/layout/mdac1.gds
 
 # the netlist that every bench simulates for mdac1: Magic's extraction with each set of parallel fingers as one device
-# signoff extract hands back the netlist that a configuration names in extracted, so Magic's own comes from
-# signoff/mdac1.toml, which names none.
+# signoff extract hands back the netlist that a configuration names in extracted, so mdac1_netlist is emptied here
+# to get Magic's own.
 layout-netlist: build/layout/mdac1_merged.spice
 
 build/layout/mdac1_merged.spice: build/layout/mdac1.gds $(NETLISTS) spice/mdac1.sp layout/merge_parallel.py
-	signoff extract signoff/mdac1.toml mdac1
+	signoff extract -D mdac1_netlist= signoff/mdac1.toml mdac1
 	$(PYTHON) layout/merge_parallel.py build/extracted/mdac1.spice $@
 
 # Magic goes on after a script error, so its log is checked as well as the file
