@@ -514,3 +514,46 @@ slow_cold, inside 1 LSB with nothing to spare. There the OTA sits biased with it
 clock starts, with its outputs near 0.25 V and x near 0.68 V. Its first-stage common mode then relaxes through the
 1.2 MOhm averaging resistors, about halving each cycle, so the stage-1 output common mode is still 30 mV low at
 that sample.
+## Simulation time
+
+**Netlist expansion grows faster than the device count.** Every kit transistor instance expands the kit's binned
+models, and ngspice-45 took 1.9, 5.3 and 17.9 s to expand 200, 400 and 800 nfet_01v8 instances (a scratch deck at
+tt). A whole-ADC run at tt spent 110 to 125 s expanding and about 40 s parsing before its first time point, and 25
+to 26 s of analysis for each converting cycle (the dc_levels deck of commit 57cb7ac cut to 3 and 9 cycles, with
+`rusage all`, alone on a core). Device evaluation was three quarters of the analysis.
+
+**mdac1's extraction listed every finger.** Magic's netlist of mdac1 has 641 transistors against 214 instances in
+the schematic. layout/merge_parallel.py merges parallel fingers (same model, gate, body, L and finger width, drain
+and source either way round) into one instance with m and mult, and adds the MIM units that share both plates;
+every wiring capacitor stays, since Magic already writes one per pair of nets. The whole ADC falls from 2,513 to
+2,071 kit instances. ota_loop reads the same figures within 1e-6 relative at tt and fast_low_hot, and settling at
+fast_low_hot reads 0.5030 against 0.5028 mV. At tt settling's common-mode offset moved by 0.94 mV, which comes
+from the state in which the operating point leaves the stage-2 latches: reversing the netlist's line order alone
+moved it by 0.11 mV, and both netlists forced to the same latch states with `.ic` agreed within 0.1 mV. Merging as
+nf instead of m read 2% more current, because ngspice-45 picks the bin of an nf device by its total width (the 7 to
+100 um bin for four 5 um fingers). The leaf schematics' own devices with nf above 1 are binned the same way, and
+how far that moves the schematic-only figures has not been checked.
+
+**The clock gate's hd cells were 279 instances.** The kit lists each finger of a cell as its own transistor, so
+the clock gate's 24 cells cost about 30 s of expansion in every whole-ADC run (130 against 100 s in a five-cycle
+copy at tt) and 6% of the analysis. The clock gate is now drawn as transistors with the cells' devices, a parallel
+group as one instance with mult (64 instances). With nf in place of mult a 1 um hvt pfet of 24 fingers gave 9%
+more current, and a 0.42 um nfet of 16 fingers stopped BSIM4's parameter check (negative u0 in the bin of its
+total width). The kit's cell netlists have no junction areas. Giving each finger its own drain and source, as
+xschem's symbols do for nf = 1, raised pd_current at fast_hot from 7.0 to 8.3 uA, so each group now has the
+junctions of fingers that share their diffusions, (N + 1) / 2N of a lone finger's, and pd_current reads 7.0 uA
+again. Its edges come 8 to 58 ps later than the cells' (a scratch deck at tt, both versions on the same phases).
+
+**trtol under co-simulation.** The control's d_cosim instance makes ngspice lower trtol from 7 to 1 ('Reducing
+trtol to 1 for xspice'). A converting cycle has 400 to 450 time points, nine in ten of them within 10 ns of the four
+phase edges, and with trtol 7 it has 210 to 230. The sine at tt read 49.919 dB with trtol 7 (49.92 dB before) and
+the same codes but two flagged invalid during the wake-up count, and dc_levels at tt read the same sixteen codes
+in 7 against 14 minutes. Both benches now set `xtrtol=7`. The wakeup bench cannot: its power-down pulse reaches the
+control at once, a step rejected after it went back behind Icarus's time, and the run stopped with 'time reversal
+in Icarus Shim VPI'. wakeup_sine ran at every corner with trtol 7, but its first code moved by 0.25 LSB at slow_hot
+(0.45 against 0.20 LSB) and 0.14 LSB at slow_cold, so it keeps 1. ngspice's `bypass` option gave more time points,
+not fewer (506 against 420 in three cycles).
+
+**A whole-ADC cycle now costs about 9 s.** The same dc_levels deck at commit 3fa0da8 (merged mdac1, the clock gate as
+transistors, trtol 7) spent 60 s expanding, 22 s parsing, and 8.7 s of analysis for each converting cycle, alone
+on a core, against 25 to 26 s before.
