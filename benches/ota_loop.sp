@@ -65,7 +65,7 @@ rin1n vcm in1n 50
 xm1 in1p in1n out1p out1n lo hi lo hi hi lo hi hi hi hi hi hi
 + vrefp vrefn vcmi1 vcm vcas1 ibias1 lo hi vdd 0 mdac1
 xload out1p out1n res2p res2n hi lo hi lo lo hi lo l0 l1 l2 l3 l4 l5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi1 vcm vcas1 ibias_load lo hi vdd 0 stage2
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi1 vcm vcas1 ibias_load lo hi hi vdd 0 stage2
 
 * mdac2 amplifying, loaded by the flash in reset
 rin2p vcm in2p 50
@@ -73,7 +73,7 @@ rin2n vcm in2n 50
 xm2 in2p in2n out2p out2n lo hi lo hi hi lo hi hi hi hi hi hi
 + vrefp vrefn vcmi2 vcm vcas2 ibias2 lo hi vdd 0 mdac2
 xflash out2p out2n lo f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
-+ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd 0 flash4
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 hi vdd 0 flash4
 
 * DC operating point only. The summing nodes and the CMFB control node hold charge and have no
 * DC path in the amplify phase, so each is tied through 1e12 H to the level that the switched

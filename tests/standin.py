@@ -31,7 +31,7 @@ def clocked_comparator(trip):
     """Edge-triggered stand-in comparator: its outputs latch high on clk rising where trip, a B-source expression of
     its ports, is positive, and hold until the next rising edge."""
     return f"""
-.subckt comparator inp inn refp refn clk outp outn vdd vss
+.subckt comparator inp inn refp refn clk pdb outp outn vdd vss
 bd d vss v = ({trip}) > 0 ? 1 : 0
 s1 d m vss clk low_on
 cm m vss 10f

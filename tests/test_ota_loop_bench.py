@@ -66,7 +66,7 @@ rf vcmfb vcmo 1meg
 xota outp load_ota
 .ends load_mdac
 .subckt stage2 inp inn outp outn ps psb pse pseb pa pab clk t0 t1 t2 t3 t4 t5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcmo vcas ibias pre preb vdd vss
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcmo vcas ibias pre preb pdb vdd vss
 cinp inp 0 1p
 cinn inn 0 1p
 rop outp 0 1meg
@@ -74,7 +74,7 @@ ron outn 0 1meg
 xmdac outp outn load_mdac
 .ends stage2
 .subckt flash4 inp inn clk f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14
-+ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vdd vss
++ tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 pdb vdd vss
 cinp inp 0 100f
 cinn inn 0 100f
 .ends flash4

@@ -9,6 +9,7 @@ C {ipin.sym} -700 -470 0 0 {name=p2 lab=inn}
 C {ipin.sym} -700 -440 0 0 {name=p3 lab=refp}
 C {ipin.sym} -700 -410 0 0 {name=p4 lab=refn}
 C {ipin.sym} -700 -380 0 0 {name=p5 lab=clk}
+C {ipin.sym} -700 -230 0 0 {name=p10 lab=pdb}
 C {opin.sym} -700 -350 0 0 {name=p6 lab=outp}
 C {opin.sym} -700 -320 0 0 {name=p7 lab=outn}
 C {iopin.sym} -700 -290 0 0 {name=p8 lab=vdd}
@@ -135,13 +136,13 @@ C {lab_pin.sym} 1120 -430 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 -370 0 1 {name=l54 sig_type=std_logic lab=on_1}
 C {lab_pin.sym} 1120 -400 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 -400 0 0 {name=l56 sig_type=std_logic lab=on}
-T {W 0.5 / 1: small, fixed load on the latch nodes} 1170 -420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -280 0 0 {name=MN_on_1 L=0.15 W=0.5 nf=1 mult=1
+T {W 1 / 1 stacked with pdb: small, fixed load on the latch nodes} 1170 -420 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -280 0 0 {name=MN_on_1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 -310 0 1 {name=l57 sig_type=std_logic lab=on_1}
-C {lab_pin.sym} 1120 -250 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 -250 0 1 {name=l58 sig_type=std_logic lab=on_stack}
 C {lab_pin.sym} 1120 -280 0 1 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 -280 0 0 {name=l60 sig_type=std_logic lab=on}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 -400 0 0 {name=MP_on_2 L=0.15 W=2 nf=1 mult=1
@@ -168,12 +169,12 @@ C {lab_pin.sym} 1120 70 0 1 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 130 0 1 {name=l70 sig_type=std_logic lab=op_1}
 C {lab_pin.sym} 1120 100 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 100 0 0 {name=l72 sig_type=std_logic lab=op}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=MN_op_1 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=MN_op_1 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 190 0 1 {name=l73 sig_type=std_logic lab=op_1}
-C {lab_pin.sym} 1120 250 0 1 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 250 0 1 {name=l74 sig_type=std_logic lab=op_stack}
 C {lab_pin.sym} 1120 220 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1080 220 0 0 {name=l76 sig_type=std_logic lab=op}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 100 0 0 {name=MP_op_2 L=0.15 W=2 nf=1 mult=1
@@ -421,3 +422,37 @@ C {capa.sym} 2100 1000 0 0 {name=C12 m=1 value=1f footprint=1206 device="wire-lo
 C {lab_pin.sym} 2100 970 0 1 {name=l269 sig_type=std_logic lab=ckd}
 C {lab_pin.sym} 2100 1030 0 1 {name=l270 sig_type=std_logic lab=vss}
 T {wire-load estimate} 2130 990 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 -200 0 0 {name=MN_on_1b L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 -230 0 1 {name=lronn0 sig_type=std_logic lab=on_stack}
+C {lab_pin.sym} 1200 -170 0 1 {name=lronn1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 -200 0 1 {name=lronn2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 -200 0 0 {name=lronn3 sig_type=std_logic lab=pdb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1180 -400 0 0 {name=MP_on_1b L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 1 {name=lronp0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 -370 0 1 {name=lronp1 sig_type=std_logic lab=on_1}
+C {lab_pin.sym} 1200 -400 0 1 {name=lronp2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 -400 0 0 {name=lronp3 sig_type=std_logic lab=pdb}
+T {NAND with pdb: pdb low holds on_1 high, so the latch input after it is low} 1240 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1180 300 0 0 {name=MN_op_1b L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 270 0 1 {name=lropn0 sig_type=std_logic lab=op_stack}
+C {lab_pin.sym} 1200 330 0 1 {name=lropn1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 300 0 1 {name=lropn2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1160 300 0 0 {name=lropn3 sig_type=std_logic lab=pdb}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1180 100 0 0 {name=MP_op_1b L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1200 70 0 1 {name=lropp0 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 130 0 1 {name=lropp1 sig_type=std_logic lab=op_1}
+C {lab_pin.sym} 1200 100 0 1 {name=lropp2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1160 100 0 0 {name=lropp3 sig_type=std_logic lab=pdb}
+T {NAND with pdb: pdb low holds op_1 high, so the latch input after it is low} 1240 280 0 0 0.15 0.15 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 180 60 180 {}
-L 4 -60 -20 -60 180 {}
-L 4 60 -20 60 180 {}
+L 4 -60 200 60 200 {}
+L 4 -60 -20 -60 200 {}
+L 4 60 -20 60 200 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
 L 7 -80 0 -60 0 {}
 T {inp} -55 -6 0 0 0.15 0.15 {}
@@ -26,17 +26,20 @@ T {refn} -55 54 0 0 0.15 0.15 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=clk dir=in}
 L 7 -80 80 -60 80 {}
 T {clk} -55 74 0 0 0.15 0.15 {}
-B 5 -82.5 97.5 -77.5 102.5 {name=outp dir=out}
+B 5 -82.5 97.5 -77.5 102.5 {name=pdb dir=in}
 L 7 -80 100 -60 100 {}
-T {outp} -55 94 0 0 0.15 0.15 {}
-B 5 -82.5 117.5 -77.5 122.5 {name=outn dir=out}
+T {pdb} -55 94 0 0 0.15 0.15 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=outp dir=out}
 L 7 -80 120 -60 120 {}
-T {outn} -55 114 0 0 0.15 0.15 {}
-B 5 -82.5 137.5 -77.5 142.5 {name=vdd dir=inout}
+T {outp} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=outn dir=out}
 L 7 -80 140 -60 140 {}
-T {vdd} -55 134 0 0 0.15 0.15 {}
-B 5 -82.5 157.5 -77.5 162.5 {name=vss dir=inout}
+T {outn} -55 134 0 0 0.15 0.15 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=vdd dir=inout}
 L 7 -80 160 -60 160 {}
-T {vss} -55 154 0 0 0.15 0.15 {}
-T {comparator} -30 185 0 0 0.2 0.2 {}
+T {vdd} -55 154 0 0 0.15 0.15 {}
+B 5 -82.5 177.5 -77.5 182.5 {name=vss dir=inout}
+L 7 -80 180 -60 180 {}
+T {vss} -55 174 0 0 0.15 0.15 {}
+T {comparator} -30 205 0 0 0.2 0.2 {}
 T {@name} -60 -35 0 0 0.2 0.2 {}

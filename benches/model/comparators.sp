@@ -40,7 +40,7 @@ vrefn refnd vss {0.9 - k*0.03125}
 rrefp refpd refp 250
 rrefn refnd refn 250
 rclk clk_drive clk 100
-xdut inp inn refp refn clk outp outn vdd vss comparator
+xdut inp inn refp refn clk vdd outp outn vdd vss comparator
 xnp yp outp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xpp yp outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnn yn outn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88

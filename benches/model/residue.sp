@@ -99,9 +99,9 @@ rinp inpd inp 50
 rinn innd inn 50
 
 xs1 inp inn res1p res1n s1 s1b s1e s1eb s2 s2b c1 t0 t1 t2 t3 t4 t5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcas ibias1 pre preb vdd 0 stage1
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcas ibias1 pre preb pdb vdd 0 stage1
 xs2 res1p res1n res2p res2n s2 s2b s2e s2eb s1 s1b c2 u0 u1 u2 u3 u4 u5
-+ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcas ibias2 pre preb vdd 0 stage2
++ tap3 tap5 tap7 tap9 tap11 tap13 vrefp vrefn vcmi vcm vcas ibias2 pre preb pdb vdd 0 stage2
 
 .save v(diff) v(res1p) v(res1n) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
 .tran 0.2n {16*period} 0 2n

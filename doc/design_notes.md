@@ -228,6 +228,40 @@ rewritten for the new cells stalled under KLU with 'timestep too small' at 135 n
 loads each residue line with about 0.8 pF against about 0.5 pF today (estimates). comparator_threshold stays
 open with the present cell.
 
+**A switched-capacitor comparator, second attempt.** The project's own cell was redrawn as a 2-input StrongARM
+(lvt pair W 16, L 0.5) with a 150 fF MIM capacitor on each gate: while clk is low a transmission gate holds both
+gates on vcm and the bottom plates track inp and inn, and on clk rising the reset opens first, the input gates open
+and the tap gates put A's plate on refp and B's on refn, so that the gates differ by a ((refp - refn) - (inp - inn))
+with a = C / (C + Cp), about 0.7. A NAND with pdb ahead of a NOR latch set both outputs low in power-down (45
+transistors and 2 MIM). At tt it read 3.40 mV at k = +7 and -7 with both stages' common-mode errors applied, and
+pd_current read 3.03 uA with every comparator node defined, but the decision took 3.18 ns (limit 3), the bench did
+not finish at slow_cold within 25 minutes, and the model's comparator deck read a flash offset sigma of 9.07 mV
+with a shift that follows the sign of k even without mismatch. Its failed steps: with W 0.42 tap switches and a W 1
+tail every k = +7 comparator stayed high and every k = -7 low, because the tail drew the pair's channel charge
+(about 0.16 V) from the gates and the plate behind the weaker pfet dropped 14 mV further; a strong tap pfet and a
+weak tail (W 0.42, L 0.5) made both plates follow alike. A single-finger lvt pfet of W 3 or 4 at L 0.35 took ngspice
+about 40 Newton iterations a time point; W 8 in four fingers was normal at tt. W 0.42 reset and input gates were
+still settling after 10 of the 25 ns low phase. A tail of L 1 read 4.1 mV but decided in 4.3 ns. The bench that
+found these ran with a largest step of 0.5 ns, which the next note shows to be too coarse, so its dither of 2.8 to
+6.0 mV about each trip may be partly numerical.
+
+**The comparator bench decided on integration error.** Rewritten as one slow ramp per case, with six comparators
+on three ladders and a largest time step of 0.5 ns, the present comparator flipped at random along a ramp from
+-40 to +40 mV about its trip, and so did the cell of the previous commit. With a largest step of 20 ps, 50 ps or
+0.1 ns the same 40 clocks all read low, as they must 20 to 40 mV below the trip. The regeneration starts from what
+the tail's first nanosecond integrates, and larger steps let the truncation error of that interval outweigh tens
+of millivolts at the gates. The bench now runs at 0.1 ns (3.4 minutes at tt) and reads 0.50 mV at 0.9 V, 18.5 mV
+with stage 1's 9 mV of common-mode error and 7.5 mV with stage 2's 4 mV (`signoff sim` at tt). The inputs follow a
+ladder with no comparator on it, because the kicks on a comparator's own taps reached its inputs through the bench's
+sources. The model's comparator deck uses a 1 ns largest step and has not been checked for the same effect.
+
+**pd_current counted the board capacitor.** With KLU the operating point left the stage-2 and flash latches
+undecided and drew 3.36 mA; the 100 nF board capacitor then recharged through 0.5 Ohm with a 50 ns time constant,
+and about 3.9 uA of that fell inside the measurement window. The chip drew 3.1 uA with Sparse and with the latches
+set by `.ic` either way, and every block current agreed within 0.3% across the four runs (signoff sim pd_current at
+fast_hot, commit df1f795, and hand copies). The comparator's first buffers are now NANDs with pdb, so that pd sets
+both latch inputs and every latch node has one state in power-down.
+
 **No model for pfet_01v8_lvt at L = 0.15 um.** ngspice stopped with "could not find a valid modelname". The
 latch pfets use L = 0.35 um.
 
