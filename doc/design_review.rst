@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases
 through it. A second reading of the plan later added cases 14 to 16, and a review of the first landing, with the
 leakage figures measured on single devices at ff, 125 C and 1.89 V, added cases 17 to 20. A review of the
-second landing, measured in a scratch clone, and a review of the planned OTA change added cases 21 to 23. Each row gives the
+second landing, measured in a scratch clone, and a review of the planned OTA change added cases 21 to 23, and a
+review of the comparator and of CI's time added cases 24 to 27. Each row gives the
 failing case, its severity, the fix taken and the run that covers it. A case whose run does not exist yet says
 so.
 
@@ -184,3 +185,46 @@ so.
      - settling (row settling_cm) and ota_loop at every corner, on mdac1's extracted netlist. On the schematic
        at fast_low_hot the 8/1 loads alone left 11.1 mV, and 392 fF took it to 5.0 mV (design notes); signoff
        sim at commit 9378d09 reads 3.6 to 8.7 mV and pm_dm 70.6 to 73.7 deg at the five corners.
+   * - 24
+     - The output common-mode error meets the comparator's sensitivity to it. The k = +7 and -7 trips of the
+       4-input StrongARM move by about twice the common-mode difference between the input pair and the taps,
+       the comparator bench applied only 14 mV either side of 0.9 V, and no bench read stage 2's output common
+       mode.
+     - Serious
+     - dc_levels prints each stage's output common mode at the sampling edges of its sixteen conversions
+       (cm_stage1_mv, cm_stage2_mv), and the comparator bench drives its input pair at 0.9 V, 9 mV below it
+       (stage 1's worst, from settling) and 4 mV below it (stage 2's worst, from dc_levels), at every corner.
+       Two comparators that see only the difference were tried (design notes); neither is in the design yet.
+     - comparator bench (row comparator_threshold, listed as open). signoff sim at commit fa83626 reads 0.50 mV
+       at 0.9 V, 18.5 mV with stage 1's error and 7.5 mV with stage 2's at tt, and 19.5 mV at fast_low_hot.
+       dc_levels reads -4.7 and -1.3 mV at tt and -6.5 and -3.6 mV at fast_low_hot (commit fc72ae5).
+   * - 25
+     - The comparators' power-down state is not defined: the latches hold whatever the operating point left,
+       and pd_current read 3.86 to 9.17 uA with the same netlist.
+     - Serious
+     - The comparator's first buffers are NANDs with pdb, so that power-down sets both inputs of its SR latch.
+       pd_current prints the highest node voltage at the start of its window and each block's current from a
+       sense resistor in its supply, and fails when a node starts more than 0.1 V above the supply.
+     - pd_current at fast_hot. signoff sim at commit fa83626 reads 3.07 uA (7.00 uA before), with 0.016 uA left
+       for the board's own sources, against 3.9 uA when undecided latches drew 3.4 mA at the operating point; a
+       copy of that run with Sparse reads 3.13 uA. The highest node starts at 1.906 V, inside a flop of the
+       control, 16 mV above the 1.89 V supply.
+   * - 26
+     - A switched-capacitor comparator of 30 transistors has no room for its SR latch, which the logic needs
+       because it captures t1 and t3 on the p1 edge on which the precharge begins.
+     - Serious
+     - Every comparator tried keeps its SR latch and the equal buffers ahead of it (45 transistors in the
+       switched-capacitor cell and in the present one). CI's time came from how the ADC is simulated: mdac1's
+       extraction with parallel fingers merged (641 to 214 transistors), the clock gate drawn as transistors
+       with the hd cells' devices (279 to 64 instances), and trtol 7 in the benches that never assert pd.
+     - dc_levels at tt spends 8.7 s of analysis a converting cycle and 60 s expanding its netlist (commit
+       3fa0da8), against 25 to 26 s and 110 to 125 s before (design notes); CI's own time is in the README.
+   * - 27
+     - A passive switched-capacitor front end divides the signal before the latch by C / (C + Cp), so the latch's
+       offset reaches the input larger, and units big enough for the flash's 5 mV load each residue line.
+     - Serious
+     - The cell that was tried has one 150 fF unit on each gate of a W 16, L 0.5 pair (a = 0.7) and switches its
+       bottom plates from the inputs to the taps, so only the pair's offset is divided. It is not adopted: the
+       model's comparator deck read a flash offset sigma of 9.07 mV, most of it a shift that follows the sign of
+       k, and its decision took 3.18 ns at tt.
+     - The model bench at slow_cold on that cell (design notes). Row comparator_threshold is listed as open.
