@@ -15,7 +15,7 @@ word.
                   │  ta[5:0]                    │  tb[5:0]               │  tf[14:0]
  ladder (16 x res_high_po, vrefp..vrefn) ── thresholds to all 27 comparators
  bias (beta multiplier, start-up, pd) ── OTA currents, vcmi, cascode gate vcas
- clock_gate (kit cells) ── switch phases and comparator clocks, all off while en is low
+ clock_gate (hd cell sizes) ── switch phases and comparator clocks, all off while en is low
  conversion_control (SystemVerilog) ── en, CMFB preset, dout[7:0] = 32 ta + 8 tb + tf (ones counts), valid
 ```
 

@@ -12,7 +12,7 @@ four. The signal path is fully differential from the input pins to the last comp
                   │  ta[5:0]                     │  tb[5:0]                │  tf[14:0]
  ladder (16 x res_high_po, vrefp..vrefn) ── thresholds to all 27 comparators
  bias (beta multiplier, start-up, pd) ── OTA currents, vcmi, cascode gate
- clock_gate (kit cells) ── switch phases and comparator clocks, all off while en is low
+ clock_gate (hd cell sizes) ── switch phases and comparator clocks, all off while en is low
  conversion control (SystemVerilog) ── wake-up, dout[7:0] = 32 ta + 8 tb + tf (ones counts), valid
 ```
 
@@ -72,7 +72,7 @@ appears on dout two p1 cycles after its sampling edge.
 ## Power-down and wake-up
 
 While pd is high the bias generator is off with every bias gate at its rail, the ladder is disconnected from
-vrefp and vrefn, every switch is open, every comparator is held in reset and the CMFB capacitors are preset. The
+vrefp and vrefn, every switch is open, every comparator is held in reset with both inputs of its SR latch set from pdb, so both outputs sit high, and the CMFB capacitors are preset. The
 bench clocks keep running, so the control gates its own clock with a kit clock-gate cell and only its pd
 synchroniser toggles. After pd falls the bias starts at once, the phases start on the first gated p1 edge (0.4 to
 0.6 us after release) with the CMFB preset ending on that edge, and valid rises with the fourth enabled sample,
