@@ -226,5 +226,6 @@ so.
      - The cell that was tried has one 150 fF unit on each gate of a W 16, L 0.5 pair (a = 0.7) and switches its
        bottom plates from the inputs to the taps, so only the pair's offset is divided. It is not adopted: the
        model's comparator deck read a flash offset sigma of 9.07 mV, most of it a shift that follows the sign of
-       k, and its decision took 3.18 ns at tt.
+       k, and its decision took 3.18 ns at tt. Resized, it met its decision time but read 7.01 mV and dc_linearity
+       1.4 LSB, because the plates stay on the taps while the tail draws charge through unequal tap switches.
      - The model bench at slow_cold on that cell (design notes). Row comparator_threshold is listed as open.

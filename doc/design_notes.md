@@ -245,6 +245,19 @@ still settling after 10 of the 25 ns low phase. A tail of L 1 read 4.1 mV but de
 found these ran with a largest step of 0.5 ns, which the next note shows to be too coarse, so its dither of 2.8 to
 6.0 mV about each trip may be partly numerical.
 
+**A switched-capacitor comparator, third attempt.** The shift that follows the sign of k is the circuit's: while
+the tail fires, the pair pulls charge off both gates through the 150 fF units, and that charge comes from the taps
+through the tap switches, the high tap's plate mainly through the W 8 pfet and the low tap's through the W 1 nfet.
+At slow_cold the low-tap plate was still 15 mV off its tap 0.5 ns after the edge, and both plates dipped 30 to
+45 mV while the tail fired. Sizing only moved the shift about: a W 4 tap nfet reversed it (-5.5 mV at k = +7),
+W 1.2 read 0.6 mV at tt and 8.6 mV at slow_cold, and firing the tail earlier left the plates 17 to 45 mV off
+their taps. With a W 0.8 tail and W 1.5 tap nfets the comparator bench met its decision time at every corner and
+read 0.6 to 5.80 mV (5.80 at tt), but the model's comparator deck, whose taps see 250 Ohm, read a flash sigma of
+7.01 mV at slow_cold without mismatch, and dc_levels read 1.4 LSB at tt and at fast_low_hot (codes 3 21 36 52 at
+the low end). The cell is not adopted. Taking the plates off the taps before the tail fires needs dummy switches
+and one more clock phase, and has not been tried. That bench ran in 66 to 99 s a corner with Gear and Sparse, as
+the model's deck does, against 495 s with trapezoidal steps and KLU.
+
 **The comparator bench decided on integration error.** Rewritten as one slow ramp per case, with six comparators
 on three ladders and a largest time step of 0.5 ns, the present comparator flipped at random along a ramp from
 -40 to +40 mV about its trip, and so did the cell of the previous commit. With a largest step of 20 ps, 50 ps or
