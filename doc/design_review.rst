@@ -194,7 +194,8 @@ so.
      - dc_levels prints each stage's output common mode at the sampling edges of its sixteen conversions
        (cm_stage1_mv, cm_stage2_mv), and the comparator bench drives its input pair at 0.9 V, 9 mV below it
        (stage 1's worst, from settling) and 4 mV below it (stage 2's worst, from dc_levels), at every corner.
-       Two comparators that see only the difference were tried (design notes); neither is in the design yet.
+       A switched-capacitor comparator that sees only the difference was tried three times (design notes), and
+       none is in the design yet.
      - comparator bench (row comparator_threshold, listed as open). signoff sim at commit fa83626 reads 0.50 mV
        at 0.9 V, 18.5 mV with stage 1's error and 7.5 mV with stage 2's at tt, and 19.5 mV at fast_low_hot.
        dc_levels reads -4.7 and -1.3 mV at tt and -6.5 and -3.6 mV at fast_low_hot (commit fc72ae5).
