@@ -5,7 +5,7 @@
 .param cm_stage1=9m cm_stage2=4m
 
 .param ramp_on=1 decide_on=0 trip_a=0 trip_b=0
-.param span=40m step=1m period=50n
+.param span=30m step=1m period=50n
 
 * supply and clock at 20 MHz through 100 Ohm with 0.2 ns edges
 vdd vdd 0 {vdd}
@@ -113,7 +113,7 @@ set threshold_error = 0
 * ramp settings, copied into the netlist's parameters
 let t_start = 10.1n
 let period = 50n
-let span = 40m
+let span = 30m
 let step = 1m
 alterparam span=$&span
 alterparam step=$&step

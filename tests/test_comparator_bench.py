@@ -27,7 +27,7 @@ def test_comparator_bench_takes_the_worst_common_mode(tmp_path, offsets, worst):
 
 
 def test_comparator_bench_gives_no_figure_beyond_its_ramp(tmp_path):
-    figures = run_deck(tmp_path, "comparator.sp", common_mode_comparator(1e-3, 1e-3, 45e-3))
+    figures = run_deck(tmp_path, "comparator.sp", common_mode_comparator(1e-3, 1e-3, 35e-3))
     assert "threshold_error_mv" not in figures
 
 

@@ -263,7 +263,7 @@ on three ladders and a largest time step of 0.5 ns, the present comparator flipp
 -40 to +40 mV about its trip, and so did the cell of the previous commit. With a largest step of 20 ps, 50 ps or
 0.1 ns the same 40 clocks all read low, as they must 20 to 40 mV below the trip. The regeneration starts from what
 the tail's first nanosecond integrates, and larger steps let the truncation error of that interval outweigh tens
-of millivolts at the gates. The bench now runs at 0.1 ns (3.4 minutes at tt) and reads 0.50 mV at 0.9 V, 18.5 mV
+of millivolts at the gates. The bench now runs at 0.1 ns (2.4 minutes at tt over +-30 mV) and reads 0.50 mV at 0.9 V, 18.5 mV
 with stage 1's 9 mV of common-mode error and 7.5 mV with stage 2's 4 mV (`signoff sim` at tt). The inputs follow a
 ladder with no comparator on it, because the kicks on a comparator's own taps reached its inputs through the bench's
 sources. The model's comparator deck uses a 1 ns largest step and has not been checked for the same effect.
