@@ -53,9 +53,6 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
 .tran 5n {cycles * tper}
 
 .control
-* The control's co-simulation makes ngspice lower trtol from 7 to 1. Neither bench changes pd, and with 7 they
-* read the same codes in about 0.6 of the time.
-set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

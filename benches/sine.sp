@@ -30,8 +30,8 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 p2e pd rst_n
 .tran 5n {cycles * tper}
 
 .control
-* The control's co-simulation makes ngspice lower trtol from 7 to 1. Neither bench changes pd, and with 7 they
-* read the same codes in about 0.6 of the time.
+* The control's co-simulation makes ngspice lower trtol from 7 to 1. At tt, the only corner this bench runs at, 7
+* gives the same codes in about 0.6 of the time; dc_levels keeps 1, because with 7 it read 2.6 LSB at slow_cold.
 set xtrtol=7
 run
 linearize
