@@ -217,9 +217,10 @@ so.
      - Every comparator tried keeps its SR latch and the equal buffers ahead of it (45 transistors in the
        switched-capacitor cell and in the present one). CI's time came from how the ADC is simulated: mdac1's
        extraction with parallel fingers merged (641 to 214 transistors), the clock gate drawn as transistors
-       with the hd cells' devices (279 to 64 instances), and trtol 7 in the benches that never assert pd.
-     - dc_levels at tt spends 8.7 s of analysis a converting cycle and 60 s expanding its netlist (commit
-       3fa0da8), against 25 to 26 s and 110 to 125 s before (design notes); CI's own time is in the README.
+       with the hd cells' devices (279 to 64 instances), and trtol 7 in the sine, which runs at tt alone.
+     - A whole-ADC run at tt spends 60 s expanding its netlist, against 110 to 125 s before, and 8.7 s of
+       analysis a converting cycle with trtol 7 (commit 3fa0da8), against 25 to 26 s with trtol 1 before (design
+       notes); CI's own time is in the README.
    * - 27
      - A passive switched-capacitor front end divides the signal before the latch by C / (C + Cp), so the latch's
        offset reaches the input larger, and units big enough for the flash's 5 mV load each residue line.

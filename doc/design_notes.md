@@ -595,7 +595,12 @@ again. Its edges come 8 to 58 ps later than the cells' (a scratch deck at tt, bo
 trtol to 1 for xspice'). A converting cycle has 400 to 450 time points, nine in ten of them within 10 ns of the four
 phase edges, and with trtol 7 it has 210 to 230. The sine at tt read 49.919 dB with trtol 7 (49.92 dB before) and
 the same codes but two flagged invalid during the wake-up count, and dc_levels at tt read the same sixteen codes
-in 7 against 14 minutes. Both benches now set `xtrtol=7`. The wakeup bench cannot: its power-down pulse reaches the
+in 7 against 14 minutes, and the same at fast_hot and fast_low_hot. At slow_cold, though, dc_levels read 2.6 LSB
+with trtol 7 (codes 56, 88 and 199 against 53, 86 and 202, in the clean-clone CI run of commit b6f3026 and again at
+commit 3fa0da8, before the comparator's power-down change), and 0.467 LSB with the ideal codes with trtol 1 (signoff
+sim at commit b6f3026 with `xtrtol` removed). With the slower regeneration at slow_cold the larger steps decide
+near-threshold comparisons on integration error, as the comparator bench showed with a coarse largest step. So
+dc_levels keeps 1, and only the sine, which runs at tt alone, sets `xtrtol=7`. The wakeup bench cannot: its power-down pulse reaches the
 control at once, a step rejected after it went back behind Icarus's time, and the run stopped with 'time reversal
 in Icarus Shim VPI'. wakeup_sine ran at every corner with trtol 7, but its first code moved by 0.25 LSB at slow_hot
 (0.45 against 0.20 LSB) and 0.14 LSB at slow_cold, so it keeps 1. ngspice's `bypass` option gave more time points,
