@@ -34,46 +34,69 @@ word.
 
 ## Results
 
-Every figure below comes from one run, the clean-clone CI run of commit 57cb7ac on 2026-12-22 (`CI=true bash
-.ci/run` with an empty HOME), which ran `signoff run` on each configuration with the KLU solver. Its corners are
-tt (27 C, 1.8 V), slow_hot (ss, 125 C, 1.71 V), slow_cold (ss, -40 C, 1.71 V), fast_hot (ff, 125 C, 1.89 V) and
-fast_low_hot (ff, 125 C, 1.71 V). mdac1 is drawn in Magic (doc/mdac1.png), and every bench that contains stage 1
-simulates its extracted netlist; every other block is its schematic. doc/datasheet.md gives every row at every
-corner with the netlist behind it, the plots and the power by block.
+The figures below come from the clean-clone CI run of commit 57cb7ac on 2026-12-22 (`CI=true bash .ci/run` with
+an empty HOME), which ran `signoff run` on each configuration with the KLU solver, except where a `signoff sim`
+run of a later commit is named. Its corners are tt (27 C, 1.8 V), slow_hot (ss, 125 C, 1.71 V), slow_cold (ss,
+-40 C, 1.71 V), fast_hot (ff, 125 C, 1.89 V) and fast_low_hot (ff, 125 C, 1.71 V). mdac1 is drawn in Magic
+(doc/mdac1.png), and every bench that contains stage 1 simulates its extracted netlist, since commit 3fa0da8 with
+its parallel fingers merged; every other block is its schematic. doc/datasheet.md gives every row at every corner
+with the netlist behind it, the plots and the power by block.
 
 Every row of the specification is met at all five corners. The sine near Nyquist reads 49.92 dB at tt (47.10 dB
 at 10 MS/s, a stretch row), dc_linearity 0.467 LSB at every corner and 0.53 to 0.93 LSB in the five mismatch
 samples, settling 0.19 to 1.19 mV, pm_dm 70.6 to 73.7 deg and pm_cm 109.0 to 111.2 deg. The wake-up takes
-1.57 us at every corner with no code flagged valid over 1 LSB off, pd_current reads 7.00 uA at fast_hot and the
-ADC draws 1.28 mW at tt. The logic and flow rows run once, with no corner: Icarus has none, and the flow times
-the kit's slow Liberty view (ss, -40 C, 1.60 V) and its fast one (ff, -40 C, 1.95 V) itself. Of the project's
-own rows, ota_loop_gain misses at fast_hot and fast_low_hot (58.1 and 55.8 dB, 61.0 to 61.6 dB elsewhere), and
-comparator_threshold in its shifted common-mode cases (28.4 to 29.6 mV; the outer trips of the 4-input StrongARM
-move by about twice the common-mode shift). settling_cm reads 3.6 to 8.7 mV, and the first code flagged valid
-after a wake into a sine near Nyquist lies 0.20 to 0.81 LSB from a fit of the later codes. `signoff/pending`
-lists every open item with its reason, and nailpipe ends SIGNOFF OPEN.
+1.57 us at every corner with no code flagged valid over 1 LSB off, and the ADC draws 1.28 mW at tt (1.286 mW in
+signoff sim power at commit fa83626). With the comparator latches set from pdb, pd_current reads 3.07 uA at
+fast_hot (signoff sim at commit fa83626; 7.00 uA before), and its highest node starts 16 mV above the supply. The
+logic and flow rows run once, with no corner: Icarus has none, and the flow times the kit's slow Liberty view
+(ss, -40 C, 1.60 V) and its fast one (ff, -40 C, 1.95 V) itself. Of the project's own rows, ota_loop_gain misses
+at fast_hot and fast_low_hot (58.1 and 55.8 dB, 61.0 to 61.6 dB elsewhere), and comparator_threshold reads 18.5
+to 19.5 mV with stage 1's output common-mode error applied (0.5 to 1.5 mV at 0.9 V; signoff sim comparator at
+commit fa83626): the outer trips of the 4-input StrongARM move by about twice the common-mode difference.
+settling_cm reads 3.6 to 8.7 mV, dc_levels reads each stage's output common mode at its sampling edges (-4.7 to
+-6.5 mV for stage 1 and -1.3 to -3.6 mV for stage 2 at tt, fast_hot and fast_low_hot), and the first code flagged
+valid after a wake into a sine near Nyquist lies 0.20 to 0.81 LSB from a fit of the later codes.
+`signoff/pending` lists every open item with its reason, and nailpipe ends SIGNOFF OPEN.
 
 `signoff run signoff/mdac1.toml` judges mdac1 as drawn: zero DRC errors in the KLayout deck and in Magic's full
 rules, an LVS match against spice/mdac1.sp and the leaf schematics, the planted layout fault caught by LVS, and
-mdac1's own margins at the five corners. It ends SIGNOFF PASS. The corner crossings outside CI (`make crossings`)
-are recorded in doc/design_notes.md, with their misses in signoff/pending.
+mdac1's own margins at the five corners. It ends SIGNOFF PASS, also on the merged netlist. The corner crossings
+outside CI (`make crossings`) are recorded in doc/design_notes.md, with their misses in signoff/pending.
 
 Four planted faults are caught: ladder_segment_decimal (model_sndr), stage1_count_undelayed (logic_bench),
 miller_cap_decimal (pm_dm) and, in mdac1.toml, unit_on_wrong_side (LVS). stage2_on_p1_rising, the stage-2 count
 captured on p1 rising, is not caught: both edges of p1 lie inside t2's valid window, so every word stays the
 same, and the flow stops on its hold violation instead of printing a figure. It stands in signoff/pending.
 
+## Simulation time
+
 ngspice runs the KLU solver here (`options = "klu"` under `[spice]`), except ota_loop and the model's loop and
-comparator decks, which ask for Sparse. In the CI run, with eight simulations sharing the eight
-cores, the benches took these times a run: sine at tt 38 minutes and at 10 MS/s 35, dc_levels 14 minutes,
-comparator 12 to 14 minutes (three common modes), wakeup 11 to 12 minutes, wakeup_sine 9 to 10 minutes, model
-6 minutes at a nominal run and 3 at a mismatch sample, power 6 minutes, settling 3 minutes, flow 3 minutes,
-ota_loop 1 to 2 minutes, pd_current 1.5 minutes, and bias_startup, sampler and logic under a minute, about 464
-core-minutes in all. The whole `.ci/run` took 5114 s (85 minutes): mdac1.toml 3 minutes, nailpipe's spec check
-74 minutes and its planted faults 9 minutes, with the unit tests (205 passed, 7 minutes) beside them. Signoff
-queues the 10 MS/s sine, a stretch row, among the last runs, so it started at 38 minutes and ran alone for its
-last 13. No other simulation ran on the machine during the run. That is within CI's limit of 120 minutes, and
-nearly three times the 30 minutes that CI aims at; on two cores the same work would not finish within the limit.
+comparator decks, which ask for Sparse. A whole-ADC run at tt spends about 60 s expanding its netlist and 8.7 s of
+analysis on each converting cycle with trtol 7 (the dc_levels deck at commit 3fa0da8 cut to 3 and 9 cycles, alone
+on a core), against 110 to 125 s and 25 to 26 s with trtol 1 before mdac1's fingers were merged and the clock gate
+was drawn as transistors. The co-simulated control makes ngspice lower trtol to 1, and only the sine, which runs at
+tt alone, raises it back to 7: at slow_cold dc_levels read 2.6 LSB with 7.
+
+In the clean-clone CI run of commit b6f3026, stopped 29 minutes in, after dc_levels missed at slow_cold with
+trtol 7, the benches took these minutes a run with eight simulations sharing the eight cores:
+
+| Bench | tt | slow_hot | slow_cold | fast_hot | fast_low_hot | samples |
+|---|---|---|---|---|---|---|
+| sine (trtol 7) | 17.6 | | | | | |
+| dc_levels (trtol 7) | 6.7 | 10.5 | 7.2 | 6.1 | 6.0 | 6.4 to 6.9 |
+| wakeup | 10.2 | 9.5 | 10.7 | 9.8 | 9.4 | |
+| model | 2.8 | 2.6 | 3.0 | 2.4 | 2.7 | 2.6 to 3.1 |
+| settling | 2.5 | 2.5 | 2.5 | 2.8 | 2.7 | |
+| ota_loop | 1.2 | 0.9 | 1.9 | 0.6 | 0.8 | |
+| power | 5.4 | | | | | |
+| pd_current | | | | 1.2 | | |
+| bias_startup, sampler, logic | under 0.1 | | | | | |
+
+The comparator bench takes 2.4 to 3.4 minutes a corner on its own (signoff sim at commits fa83626 and b6f3026),
+and wakeup_sine took 5.5 to 6.8 minutes with trtol 7 and 9 to 10 with trtol 1. dc_levels with trtol 1 took 14 to
+20 minutes a run in the CI run of commit 9d26d09 with the cores shared. CI took 85 minutes at commit 57cb7ac;
+its time at the present commit is not measured yet.
+
 ## Building and testing
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice, xschem,
