@@ -103,7 +103,7 @@ logic and flow rows run once, with no corner, and the flow times the kit's slow 
 | wakeup_code, settled code against the ideal one | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 | 0 |
 | wakeup_valid_codes, valid codes over 1 LSB off | 0 | extracted mdac1 | 0 | 0 | 0 | 0 | 0 |
 | bias_startup, to within 2% of the final current | at most 1 us | schematic | 0.051 | 0.057 | 0.056 | 0.368 | 0.038 |
-| pd_current, supply and reference current in power-down | at most 10 uA | extracted mdac1 | | | | 7.00 | |
+| pd_current, supply and reference current in power-down | at most 10 uA | extracted mdac1 | | | | 3.07 | |
 | power at 5 MS/s, control as kit cells | at most 7 mW | extracted mdac1 | 1.28 | | | | |
 | model_sndr, model near Nyquist, 3 mismatch samples | at least 46 dB | model | | 47.99, 48.55, 48.19 | 48.40, 48.69, 48.31 | | |
 | model_sndr_48 (stretch), model without mismatch | at least 48 dB | model | | 48.64 | 48.72 | | |
@@ -118,14 +118,17 @@ logic and flow rows run once, with no corner, and the flow times the kit's slow 
 | settling_cm, stage-1 output common mode against vcm | at most 10 mV | extracted mdac1 | 3.6 | 8.7 | 8.3 | 5.4 | 7.3 |
 | wakeup_first_code, first valid code after a wake into a sine, against a fit of the later codes | at most 1 LSB | extracted mdac1 | 0.32 | 0.20 | 0.81 | 0.25 | 0.36 |
 | sampler_ron, worst over 0.65 to 1.15 V | at most 200 Ohm | schematic | 86.4 | 118.4 | 156.9 | 69.8 | 85.2 |
-| comparator_threshold, k = +7 and -7, input pair at 0.9 V and 0.9 -+ 0.014 V | at most 5 mV | schematic | 28.7 | 29.6 | 29.0 | 28.4 | 29.2 |
-| comparator_decision, 1 mV input | at most 3 ns | schematic | 1.42 | 2.04 | 2.10 | 1.21 | 1.40 |
+| comparator_threshold, k = +7 and -7, input pair at 0.9 V, 9 mV and 4 mV below it | at most 5 mV | schematic | 18.5 | not run | 18.5 | not run | 19.5 |
+| comparator_decision, 1 mV input | at most 3 ns | schematic | 1.44 | not run | 2.15 | not run | 1.44 |
 
 The rows that miss stand in signoff/pending with their reasons. ota_loop_gain misses at the two fast 125 C
 corners, where the pair and cascode of the OTA's first stage run at 0.17 V of saturation voltage with under
 0.1 V of margin each, so the first stage gives about 35 dB; settling still holds there (0.28 and 0.50 mV).
 comparator_threshold misses because the outer trips of the 4-input StrongARM move by about twice the
-common-mode difference between the input pair and the taps.
+common-mode difference between the input pair and the taps: 0.5 to 1.5 mV with the input pair at 0.9 V, 7.5 to
+9.5 mV with stage 2's 4 mV of output common-mode error and 18.5 to 19.5 mV with stage 1's 9 mV. The comparator
+rows come from the present bench (one ramp at three common modes), run by `signoff sim` at commit fa83626 at tt,
+slow_cold and fast_low_hot, and pd_current from `signoff sim` at the same commit, with the latches set from pdb.
 
 ## Power by block
 
