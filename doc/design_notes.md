@@ -608,4 +608,7 @@ not fewer (506 against 420 in three cycles).
 
 **A whole-ADC cycle now costs about 9 s.** The same dc_levels deck at commit 3fa0da8 (merged mdac1, the clock gate as
 transistors, trtol 7) spent 60 s expanding, 22 s parsing, and 8.7 s of analysis for each converting cycle, alone
-on a core, against 25 to 26 s before.
+on a core, against 25 to 26 s before. Only the sine keeps trtol 7, so the other whole-ADC benches step about
+twice as often (400 to 450 time points a converting cycle against 210 to 230); their cycle with the merged mdac1 and
+the transistor clock gate was not timed alone on a core, and in CI with the cores shared dc_levels took 14 to 20
+minutes a run (commit 9d26d09).
