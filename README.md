@@ -30,7 +30,7 @@ word.
 | pd | input | power-down, active high, asynchronous |
 | rst_n | input | logic reset, active low |
 | dout[7:0] | output | corrected code, two cycles after its sample |
-| valid | output | dout holds a code of a sample taken after the wake-up settled |
+| valid | output | dout holds a code of a sample taken after the wake-up settled (at 5 MS/s) |
 
 ## Results
 
@@ -42,10 +42,13 @@ run of a later commit is named. Its corners are tt (27 C, 1.8 V), slow_hot (ss, 
 its parallel fingers merged; every other block is its schematic. doc/datasheet.md gives every row at every corner
 with the netlist behind it, the plots and the power by block.
 
-Every row of the specification is met at all five corners. The sine near Nyquist reads 49.92 dB at tt (47.10 dB
-at 10 MS/s, a stretch row), dc_linearity 0.467 LSB at every corner and 0.53 to 0.93 LSB in the five mismatch
-samples, settling 0.19 to 1.19 mV, pm_dm 70.6 to 73.7 deg and pm_cm 109.0 to 111.2 deg. The wake-up takes
-1.57 us at every corner with no code flagged valid over 1 LSB off, and the ADC draws 1.28 mW at tt (1.286 mW in
+Every row of the specification is met at all five corners. A -1 dBFS sine near Nyquist, converted with pd low
+from the start, reads 49.92 dB at tt over the last 64 of 74 codes (47.10 dB at 10 MS/s, a stretch row, lower for
+an input closer to full scale), dc_linearity 0.467 LSB at every corner and 0.53 to 0.93 LSB in the five mismatch
+samples, settling 0.19 to 1.19 mV after a rising full-scale step (-0.49 to +0.49 V), pm_dm 70.6 to 73.7 deg and
+pm_cm 109.0 to 111.2 deg. At 5 MS/s the wake-up takes 1.57 us at every corner with no code flagged valid over
+1 LSB off. At 10 MS/s valid rises before the wake-up has settled, so the first codes flagged valid after a wake
+are off by several LSB and a wake at that rate fails. The ADC draws 1.28 mW at tt (1.286 mW in
 signoff sim power at commit fa83626). With the comparator latches set from pdb, pd_current reads 3.07 uA at
 fast_hot (signoff sim at commit fa83626; 7.00 uA before), and its highest node starts 16 mV above the supply. The
 logic and flow rows run once, with no corner: Icarus has none, and the flow times the kit's slow Liberty view

@@ -34,7 +34,7 @@ gives the same D in the residue and in the sum.
 | pd | input | power-down, active high, asynchronous |
 | rst_n | input | logic reset, active low |
 | dout[7:0] | output | corrected code, two cycles after its sample |
-| valid | output | dout holds a code of a sample taken after the wake-up settled |
+| valid | output | dout holds a code of a sample taken after the wake-up settled (at 5 MS/s) |
 
 ## Operating conditions
 
@@ -42,7 +42,7 @@ gives the same D in the residue and in the sum.
 |---|---|
 | Supply | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
-| Sample rate | 5 MS/s (10 MS/s as a stretch figure at tt) |
+| Sample rate | 5 MS/s (10 MS/s as a stretch figure at tt in steady conversion, since valid rises before the wake-up has settled at that rate) |
 | Reference | vrefp 1.15 V, vrefn 0.65 V, so Vref = 0.5 V; vcm 0.9 V |
 | Input | vinp - vinn from -0.5 to +0.5 V about vcm; 1 LSB = 3.906 mV |
 | Latency | two p1 cycles from the sampling edge (p1e falling) to dout |
@@ -77,8 +77,13 @@ bench clocks keep running, so the control gates its own clock with a kit clock-g
 synchroniser toggles. After pd falls the bias starts at once, the phases start on the first gated p1 edge (0.4 to
 0.6 us after release) with the CMFB preset ending on that edge, and valid rises with the fourth enabled sample,
 after the CMFB has refreshed three times. The third refresh lets vcmi, which the first sample phase pulls down
-by about 0.3 V, and the OTAs' first-stage common mode recover, so that the first valid code of a moving input is
-as good as the later ones. A pd pulse that no p1 edge sees still restarts the sequence.
+by about 0.3 V, and the OTAs' first-stage common mode recover, so that at 5 MS/s the first valid code of a moving
+input is as good as the later ones. A pd pulse that no p1 edge sees still restarts the sequence.
+
+The wake-up count is set in samples, while vcmi and the OTAs' first-stage common mode recover in a fixed time. At
+10 MS/s the fourth enabled sample comes in half the time that it takes at 5 MS/s, so valid rises before the
+wake-up has settled and the first codes flagged valid after a wake are off by several LSB. A wake at 10 MS/s is
+therefore a failing case. The wake-up rows in the Results run at 5 MS/s only.
 
 ## Results
 
@@ -87,16 +92,18 @@ Every figure in this table comes from the clean-clone CI run of commit 57cb7ac o
 model, the schematic or the extracted layout: "extracted mdac1" means that stage 1's MDAC is the netlist
 extracted from its Magic layout and every other block is its schematic. Rows marked stretch gate nothing. The
 logic and flow rows run once, with no corner, and the flow times the kit's slow (ss, -40 C, 1.60 V) and fast
-(ff, -40 C, 1.95 V) Liberty views with a 5% derate.
+(ff, -40 C, 1.95 V) Liberty views with a 5% derate. The sine bench holds pd low from the start, so no wake-up
+lies in its record, and the 10 MS/s figure is lower for an input closer to full scale than -1 dBFS. At 10 MS/s
+valid rises before the wake-up has settled, so a wake at that rate fails (see Power-down and wake-up).
 
 | Row | Limit | Source | tt | slow_hot | slow_cold | fast_hot | fast_low_hot |
 |---|---|---|---|---|---|---|---|
-| conversion_tt, SNDR of a 64-sample sine near Nyquist | at least 44 dB | extracted mdac1 | 49.92 | | | | |
-| speed_10msps (stretch), the same sine at 10 MS/s | at least 44 dB | extracted mdac1 | 47.10 | | | | |
+| conversion_tt, SNDR of a -1 dBFS sine at 29/64 fs, last 64 of 74 codes | at least 44 dB | extracted mdac1 | 49.92 | | | | |
+| speed_10msps (stretch), the same sine at 10 MS/s with pd low from the start | at least 44 dB | extracted mdac1 | 47.10 | | | | |
 | dc_linearity, 16 DC levels against the end-point line | at most 1 LSB | extracted mdac1 | 0.467 | 0.467 | 0.467 | 0.467 | 0.467 |
 | dc_linearity_mismatch, 5 mismatch samples at tt | at most 1 LSB | extracted mdac1 | 0.67, 0.87, 0.93, 0.53, 0.80 | | | | |
 | dc_end_codes, end codes against 4 and 251 | at most 6 LSB | extracted mdac1 | 0 | 0 | 0 | 0 | 0 |
-| settling, stage-1 residue error | at most 2 mV | extracted mdac1 | 0.19 | 1.19 | 0.40 | 0.28 | 0.50 |
+| settling, stage-1 residue error after a rising full-scale step (-0.49 to +0.49 V) | at most 2 mV | extracted mdac1 | 0.19 | 1.19 | 0.40 | 0.28 | 0.50 |
 | pm_dm, OTA differential loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 70.8 | 73.7 | 70.8 | 70.6 | 71.1 |
 | pm_cm, OTA common-mode loop, worse of mdac1 and mdac2 | at least 55 deg | extracted mdac1 | 109.0 | 111.2 | 109.8 | 109.2 | 109.0 |
 | wakeup, release to first good valid code | at most 2 us | extracted mdac1 | 1.57 | 1.57 | 1.57 | 1.57 | 1.57 |

@@ -561,6 +561,15 @@ slow_cold, inside 1 LSB with nothing to spare. There the OTA sits biased with it
 clock starts, with its outputs near 0.25 V and x near 0.68 V. Its first-stage common mode then relaxes through the
 1.2 MOhm averaging resistors, about halving each cycle, so the stage-1 output common mode is still 30 mV low at
 that sample.
+
+**valid rises too early at 10 MS/s.** The wake-up count is set in samples (WAKE_CYCLES and REFRESH_CYCLES of the
+control), while vcmi and the OTAs' first-stage common mode recover in a fixed time after the first sample phase.
+At 10 MS/s the fourth enabled sample comes in half the time that it takes at 5 MS/s, so the first codes flagged
+valid after a wake are off by several LSB. The count stays as it is, because the wake-up rows run at 5 MS/s, where
+the first valid code lies within 1 LSB at every corner (row wakeup_first_code), and 10 MS/s is a stretch figure of
+steady conversion. The datasheet and README give the wake at 10 MS/s as failing. A longer count at 10 MS/s has not
+been tried.
+
 ## Simulation time
 
 **Netlist expansion grows faster than the device count.** Every kit transistor instance expands the kit's binned
