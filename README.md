@@ -97,8 +97,9 @@ trtol 7, the benches took these minutes a run with eight simulations sharing the
 
 The comparator bench takes 2.4 to 3.4 minutes a corner on its own (signoff sim at commits fa83626 and b6f3026),
 and wakeup_sine took 5.5 to 6.8 minutes with trtol 7 and 9 to 10 with trtol 1. dc_levels with trtol 1 took 14 to
-20 minutes a run in the CI run of commit 9d26d09 with the cores shared. CI took 85 minutes at commit 57cb7ac;
-its time at the present commit is not measured yet.
+20 minutes a run in the CI run of commit 9d26d09 with the cores shared. CI took 85 minutes at commit 57cb7ac and
+28 minutes (1,698 s) in the clean-clone run of commit 3bc8561 on eight cores with nothing else running, of which
+nailpipe's rows took 23 minutes and its planted faults 4.
 
 ## Building and testing
 
